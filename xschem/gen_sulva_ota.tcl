@@ -26,75 +26,104 @@ array set symbol_file {
     capa capa.sym
 }
 
-# device table: group, then name kind size nets
+# device table: group, then name kind size nets reason
 # MOS nets are D G S B, rppd P M, cmim PLUS MINUS, capa P M.
+# The reason is printed beside the device in the schematic.
 set groups {}
 proc group {title devices} {
     lappend ::groups [list $title $devices]
 }
 
 group "stage 1 tail" {
-    MT1   nmos  {w=6u l=2u ng=6}         {tm1 VBN VSS VSS}
-    MT1C  nmos  {w=12u l=0.5u ng=6}      {tail1 cas tm1 VSS}
+    MT1   nmos  {w=6u l=2u ng=6}         {tm1 VBN VSS VSS}        {6 units, 3 uA a side}
+    MT1C  nmos  {w=12u l=0.5u ng=6}      {tail1 cas tm1 VSS}      {cascode, gated at cas}
 }
 group "stage 1 pair, split length" {
-    M1T   nmos  {w=48u l=0.25u ng=4}     {d1 INP fbr VSS}
-    M1B   nmos  {w=48u l=0.2u ng=4}      {fbr INP tail1 VSS}
-    M2T   nmos  {w=48u l=0.25u ng=4}     {g1 INN fbl VSS}
-    M2B   nmos  {w=48u l=0.2u ng=4}      {fbl INN tail1 VSS}
+    M1T   nmos  {w=48u l=0.25u ng=4}     {d1 INP fbr VSS}         {weak inversion, sets r_m at fbr}
+    M1B   nmos  {w=48u l=0.2u ng=4}      {fbr INP tail1 VSS}      {bottom segment, f of the split}
+    M2T   nmos  {w=48u l=0.25u ng=4}     {g1 INN fbl VSS}         {matches M1T}
+    M2B   nmos  {w=48u l=0.2u ng=4}      {fbl INN tail1 VSS}      {matches M1B}
 }
 group "stage 1 load, split length" {
-    M3T   pmos  {w=3u l=0.5u ng=1}       {ml g1 VDD VDD}
-    M3B   pmos  {w=3u l=0.5u ng=1}       {g1 g1 ml VDD}
-    M4T   pmos  {w=3u l=0.5u ng=1}       {mr g1 VDD VDD}
-    M4B   pmos  {w=3u l=0.5u ng=1}       {d1 g1 mr VDD}
+    M3T   pmos  {w=3u l=0.5u ng=1}       {ml g1 VDD VDD}          {Vov 0.15 V, area for offset}
+    M3B   pmos  {w=3u l=0.5u ng=1}       {g1 g1 ml VDD}           {diode side}
+    M4T   pmos  {w=3u l=0.5u ng=1}       {mr g1 VDD VDD}          {mirror of M3T}
+    M4B   pmos  {w=3u l=0.5u ng=1}       {d1 g1 mr VDD}           {drives d1}
 }
 group "n1 replica" {
-    MR    nmos  {w=1u l=2u ng=1}         {trep VBN VSS VSS}
-    MRC   nmos  {w=2u l=0.5u ng=1}       {nrep cas trep VSS}
-    MRT   pmos  {w=1u l=0.5u ng=1}       {mrep nrep VDD VDD}
-    MRB   pmos  {w=1u l=0.5u ng=1}       {nrep nrep mrep VDD}
+    MR    nmos  {w=1u l=2u ng=1}         {trep VBN VSS VSS}       {1 unit}
+    MRC   nmos  {w=2u l=0.5u ng=1}       {nrd cas trep VSS}       {gated with the tail}
+    MRT   pmos  {w=1u l=0.5u ng=1}       {mrep nrd VDD VDD}       {load density, a third of its width}
+    MRB   pmos  {w=1u l=0.5u ng=1}       {nrd nrd mrep VDD}       {diode}
+    MRS   nmos  {w=2u l=0.5u ng=1}       {nrep REL nrd VSS}       {holds the M6 gate in power-down}
+    MRSP  pmos  {w=2u l=0.5u ng=1}       {nrep RELB nrd VDD}      {other half of the gate}
+    MRQ   nmos  {w=2u l=0.5u ng=1}       {nrep RELB n1 VSS}       {nrep held on n1, so stage 2 stays balanced}
+    MRQP  pmos  {w=2u l=0.5u ng=1}       {nrep REL n1 VDD}        {other half}
 }
 group "stage 2" {
-    MT2   pmos  {w=80u l=2u ng=40}       {tail2 pgate VDD VDD}
-    M5    pmos  {w=80u l=1u ng=8}        {g2 n1 tail2 tail2}
-    M6    pmos  {w=80u l=1u ng=8}        {d2 nrep tail2 tail2}
-    M7    nmos  {w=1u l=2u ng=1}         {g2 g2 VSS VSS}
-    M8    nmos  {w=1u l=2u ng=1}         {d2 g2 VSS VSS}
+    MT2   pmos  {w=80u l=2u ng=40}       {tail2 VBP VDD VDD}      {40 units, gate stays on VBP}
+    M5    pmos  {w=80u l=1u ng=8}        {g2 n1 tail2 tail2}      {weak inversion for tail headroom}
+    M6    pmos  {w=80u l=1u ng=8}        {d2 nrep tail2 tail2}    {matches M5}
+    M7    nmos  {w=1u l=2u ng=1}         {g2 g2 s78 VSS}          {n2 near 0.7 V}
+    M8    nmos  {w=1u l=2u ng=1}         {d2 g2 s78 VSS}          {matches M7}
+    MS78  nmos  {w=4u l=0.13u ng=1}      {s78 runl VSS VSS}       {stage-2 switch, tail and pair go to VDD}
 }
 group "stage 3, class AB" {
-    M10T  pmos  {w=162u l=0.5u ng=27}    {m10 n1 VDD VDD}
-    M10B  pmos  {w=162u l=0.5u ng=27}    {x10 n1 m10 VDD}
-    M11   nmos  {w=2u l=0.3u ng=1}       {x11 n2 VSS VSS}
+    M10T  pmos  {w=162u l=0.5u ng=27}    {m10 n1 VDD VDD}         {54 load halves}
+    M10B  pmos  {w=162u l=0.5u ng=27}    {x10 n1 m10 VDD}         {drain segment}
+    M11   nmos  {w=2u l=0.3u ng=1}       {x11 n2 VSS VSS}         {gm 0.7 mS, small gate leakage}
 }
 group "output legs" {
-    MSP   pmos  {w=24u l=0.13u ng=4}     {OUT OUTENB x10 VDD}
-    MSN   pmos  {w=20u l=0.2u ng=4}      {x11 OUTENB OUT VDD}
+    MSP   pmos  {w=24u l=0.13u ng=4}     {OUT OUTENB x10 VDD}     {M10 leg, 30 to 45 mV drop}
+    MSN   pmos  {w=20u l=0.2u ng=4}      {x11 OUTENB OUT VDD}     {M11 leg, source on LINE}
 }
 group "compensation" {
-    CC1   cmim  {w=28u l=28u}            {n2 c1a}
-    RC1   rppd  {w=0.5u l=33u}           {c1a c1b}
-    CC2   cmim  {w=55u l=55u}            {c2a OUT}
-    RC2   rppd  {w=2u l=0.5u}            {c2a c2b}
+    CC1   cmim  {w=28u l=28u}            {n2 c1a}                 {Cc1}
+    RC1   rppd  {w=0.5u l=33u}           {c1a c1b}                {Rc1}
+    CC2   cmim  {w=55u l=55u}            {c2a OUT}                {Cc2, sets fu}
+    RC2   rppd  {w=2u l=0.5u}            {c2a c2b}                {Rc2}
 }
 group "hold switches" {
-    MH1   nmos  {w=4u l=0.5u ng=1}       {n1 REL d1 VSS}
-    MH2   pmos  {w=2u l=0.5u ng=1}       {n2 RELB d2 VDD}
-    MHL   nmos  {w=4u l=0.3u ng=1}       {fbl REL c1b VSS}
-    MHR   nmos  {w=10u l=0.3u ng=2}      {fbr REL c2b VSS}
+    MH1   nmos  {w=4u l=0.5u ng=1}       {n1 REL d1 VSS}          {d1 to n1, off at Vgs -0.5 V}
+    MH1D  nmos  {w=2u l=0.5u ng=1}       {n1 RELB n1 VSS}         {half-size dummy, takes back the MH1 charge}
+    MH2   pmos  {w=1u l=0.13u ng=1}      {n2 RELB h2 VDD}         {small, its charge lands on n2}
+    MH2D  pmos  {w=1u l=0.13u ng=1}      {h2 RELB d2 VDD}         {d2 sits at VDD in power-down}
+    MH2T  nmos  {w=0.3u l=0.13u ng=1}    {h2 RELB VSS VSS}        {mid node to VSS, so MH2 is off hard}
+    MH2X  pmos  {w=0.5u l=0.13u ng=1}    {n2 REL n2 VDD}          {half-size dummy for MH2}
+    MCN2  pmos  {w=4u l=2u ng=1}         {VDD n2 VDD VDD}         {n2 hold, its gate current cancels M11}
+    MHL   nmos  {w=1u l=0.13u ng=1}      {fbl REL c1b VSS}        {small, its charge reaches n2 through Cc1}
+    MHR   nmos  {w=10u l=0.3u ng=2}      {fbr REL c2b VSS}        {Cc2 at fbr}
 }
-group "bias gating" {
-    MGN   pmos  {w=2u l=0.5u ng=1}       {cas RELB VBNC VDD}
-    MGNO  nmos  {w=1u l=0.13u ng=1}      {cas RELB VSS VSS}
-    MGP   nmos  {w=2u l=0.5u ng=1}       {pgate REL VBP VSS}
-    MGPO  pmos  {w=1u l=0.13u ng=1}      {pgate REL VDD VDD}
+group "drain ties, power-down" {
+    MTA   nmos  {w=2u l=0.5u ng=1}       {d1 RELB g1 VSS}         {d1 to g1 while n1 is held}
+    MTAP  pmos  {w=2u l=0.5u ng=1}       {d1 REL g1 VDD}          {other half}
+    MTB   nmos  {w=2u l=0.5u ng=1}       {d2 RELB g2 VSS}         {d2 to g2 while n2 is held}
+    MTBP  pmos  {w=2u l=0.5u ng=1}       {d2 REL g2 VDD}          {other half}
+}
+group "current enable, REL or OUTEN" {
+    MEP1  pmos  {w=0.5u l=0.13u ng=1}    {ep REL VDD VDD}         {NOR}
+    MEP2  pmos  {w=0.5u l=0.13u ng=1}    {runa OUTEN ep VDD}      {NOR}
+    MEN1  nmos  {w=0.3u l=0.13u ng=1}    {runa REL VSS VSS}       {NOR}
+    MEN2  nmos  {w=0.3u l=0.13u ng=1}    {runa OUTEN VSS VSS}     {NOR}
+    MIP   pmos  {w=1u l=0.13u ng=1}      {run runa VDD VDD}       {inverter}
+    MIN   nmos  {w=0.5u l=0.13u ng=1}    {run runa VSS VSS}       {inverter}
+    MJP   pmos  {w=2u l=0.13u ng=1}      {runb run VDD VDD}       {drives the top switch}
+    MJN   nmos  {w=1u l=0.13u ng=1}      {runb run VSS VSS}       {inverter}
+    MKP   pmos  {w=0.5u l=0.13u ng=1}    {runl runb VDD VDD}      {one stage later for the bottom switch}
+    MKN   nmos  {w=0.3u l=0.13u ng=1}    {runl runb VSS VSS}      {inverter}
+}
+group "cascode gating" {
+    MGN1  nmos  {w=2u l=0.13u ng=1}      {gmid run VBNC VSS}      {NMOS pass, VBNC is 0.45 V}
+    MGN2  nmos  {w=2u l=0.13u ng=1}      {cas run gmid VSS}       {second of the stack}
+    MGNT  pmos  {w=0.3u l=0.13u ng=1}    {gmid run VDD VDD}       {mid node to VDD when off}
+    MGNO  nmos  {w=1u l=0.13u ng=1}      {cas runb VSS VSS}       {cascodes off}
 }
 group "wire loads, estimates" {
-    CW1   capa  {value=5f}               {n1 VSS}
-    CW2   capa  {value=5f}               {n2 VSS}
-    CWL   capa  {value=3f}               {fbl VSS}
-    CWR   capa  {value=3f}               {fbr VSS}
-    CWO   capa  {value=10f}              {OUT VSS}
+    CW1   capa  {value=5f}               {n1 VSS}                 {estimate}
+    CW2   capa  {value=5f}               {n2 VSS}                 {estimate}
+    CWL   capa  {value=3f}               {fbl VSS}                {estimate}
+    CWR   capa  {value=3f}               {fbr VSS}                {estimate}
+    CWO   capa  {value=10f}              {OUT VSS}                {estimate}
 }
 
 # instance attributes
@@ -149,15 +178,16 @@ foreach entry $groups {
     set y0 [expr {$row * 200}]
     append body "T {$title} 100 [expr {$y0 - 80}] 0 0 0.3 0.3 {}\n"
     set x0 150
-    foreach {name kind size nets} $devices {
+    foreach {name kind size nets reason} $devices {
         append body "C {$symbol_file($kind)} $x0 $y0 0 0 {[attributes $name $kind $size]}\n"
+        append body "T {$reason} [expr {$x0 - 60}] [expr {$y0 + 45}] 0 0 0.2 0.2 {}\n"
         foreach {pin offset} $pin_offset($kind) net $nets {
             lassign $offset dx dy
             set flip [expr {$dx > 0 ? 1 : 0}]
             if {$kind ni {nmos pmos}} { set flip 1 }
             append body [label [expr {$x0 + $dx}] [expr {$y0 + $dy}] $net $flip]
         }
-        incr x0 250
+        incr x0 300
     }
     incr row
 }
