@@ -1,6 +1,10 @@
 # SULVA build, benches and checks
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
 CONFIG := signoff/sulva.toml
+PASSIVES := crossings/passives.toml
 CORNERS := typical,slow_cold,fast_hot
 BENCHES := loop offset noise headroom startup macro standby seqleak
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -10,7 +14,7 @@ export TMPDIR := /tmp
 LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 
-.PHONY: all build sim corners mc test check signoff clean
+.PHONY: all build sim corners crossings mc test check signoff clean
 all: build
 
 build: $(LEAVES) $(SEQ)
@@ -50,13 +54,28 @@ corners: build
 	mkdir -p runs
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 2>&1 | tee runs/corners.log
 
+# crossings of the specification's ranges, and the passives against the transistors
+crossings: build
+	mkdir -p runs
+	{ signoff sim $(CONFIG) loop headroom --corner fast_hot --at vdd=1.08 --samples 0; \
+	  signoff sim $(CONFIG) loop headroom --corner slow_cold --at temp=85 --samples 0; \
+	  signoff sim $(CONFIG) macro startup --corner slow_cold --at vdd=1.32 --samples 0; \
+	  signoff sim $(PASSIVES) $(BENCHES) --samples 0; } 2>&1 | tee runs/crossings.log
+
+# fixed-seed mismatch: offset at typical, wake and loop at slow_cold, every sample recorded
 mc: build
 	mkdir -p runs
-	signoff sim $(CONFIG) offset --corner typical --samples 30 2>&1 | tee runs/mc.log
+	{ signoff sim $(CONFIG) offset --corner typical --samples 30 --out build/mc/offset; \
+	  signoff sim $(CONFIG) macro loop --corner slow_cold --samples 10 --out build/mc/slow_cold; \
+	  tclsh tools/samples.tcl build/mc/offset/spec offset.offset_mv; \
+	  tclsh tools/samples.tcl build/mc/slow_cold/spec macro.wake_us macro.ready_margin_ns \
+	    macro.ready_margin_cold_ns macro.excursion_warm_mv macro.kick_ns loop.dc_gain_db loop.phase_margin_deg; \
+	  } 2>&1 | tee runs/mc.log
 
 # own tests: measures and sequencer
 test: build
 	tclsh tests/run_measure.tcl
+	tclsh tests/run_samples.tcl
 	tclsh tests/seq/run.tcl rtl gate
 
 check: test signoff

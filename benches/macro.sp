@@ -38,35 +38,24 @@ save v(line) v(pd) v(rel_amp) v(ready) v(kick) v(en_bias) v(rel_bias) v(out_en) 
 tran 1n 41u
 
 * held nodes against their settled values, just before each rel_amp
-meas tran line_op avg v(line) from=30.5u to=31u
 meas tran n1_op avg v(xcore.xota.n1) from=30.5u to=31u
 meas tran n2_op avg v(xcore.xota.n2) from=30.5u to=31u
 meas tran rel_cold when v(rel_amp)=0.6 rise=1
 meas tran rel_warm when v(rel_amp)=0.6 rise=2
 let before_cold = rel_cold - 2n
 let before_warm = rel_warm - 2n
-let after_cold = rel_cold + 500n
-let after_warm = rel_warm + 500n
 meas tran n1_cold find v(xcore.xota.n1) at=$&before_cold
 meas tran n2_cold find v(xcore.xota.n2) at=$&before_cold
 meas tran n1_warm find v(xcore.xota.n1) at=$&before_warm
 meas tran n2_warm find v(xcore.xota.n2) at=$&before_warm
-meas tran line_high_warm max v(line) from=$&rel_warm to=$&after_warm
-meas tran line_low_warm min v(line) from=$&rel_warm to=$&after_warm
-meas tran line_high_cold max v(line) from=$&rel_cold to=$&after_cold
-meas tran line_low_cold min v(line) from=$&rel_cold to=$&after_cold
 let n1_cold_mv = (n1_cold - n1_op) / 1m
 let n2_cold_mv = (n2_cold - n2_op) / 1m
 let n1_warm_mv = (n1_warm - n1_op) / 1m
 let n2_warm_mv = (n2_warm - n2_op) / 1m
-let excursion_warm_mv = max(line_high_warm - line_op, line_op - line_low_warm) / 1m
-let excursion_cold_mv = max(line_high_cold - line_op, line_op - line_low_cold) / 1m
 echo "n1_cold_mv = $&n1_cold_mv"
 echo "n2_cold_mv = $&n2_cold_mv"
 echo "n1_warm_mv = $&n1_warm_mv"
 echo "n2_warm_mv = $&n2_warm_mv"
-echo "excursion_warm_mv = $&excursion_warm_mv"
-echo "excursion_cold_mv = $&excursion_cold_mv"
 rusage time
 .endc
 .include wake_measure.inc

@@ -3,6 +3,7 @@
 * A wake is searched from each PD fall to the next PD rise or the first kick; a kick from its
 * rising edge to the next kick or the end of the run. Every settling time is the last entry of
 * LINE into final +- 1 mV, where final is the mean of LINE over the last 200 ns of the run.
+* The first wake of a run is reported as cold and the last as warm; with one wake they are the same.
 
 .control
 let measure_bad = 1
@@ -66,9 +67,15 @@ if t_kick >= never
 end
 
 * every wake before the first kick
+* The excursion counts only how far LINE leaves the band between its value at PD fall and
+* final, so a plain recovery from droop reads zero.
 let wake_us = -1
 let wake_first_us = -1
 let ready_margin_ns = 1e9
+let ready_margin_cold_ns = 1e9
+let ready_margin_warm_ns = 1e9
+let excursion_cold_mv = -1
+let excursion_warm_mv = -1
 let wakes = 0
 let wakes_unready = 0
 let t_from = 0
@@ -115,10 +122,31 @@ dowhile 1
   if margin < ready_margin_ns
     let ready_margin_ns = margin
   end
+  let at_fall = (time ge (t_fall - 1.5 * step)) * (time le t_fall)
+  let held = mean(v(line) * at_fall) / mean(at_fall)
+  let band_high = held
+  let band_low = final
+  if final > held
+    let band_high = final
+    let band_low = held
+  end
+  let above = vecmax((v(line) - band_high) * window)
+  let below = vecmax((band_low - v(line)) * window)
+  let this_excursion_mv = 0
+  if above > 0
+    let this_excursion_mv = above / 1m
+  end
+  if below > above & below > 0
+    let this_excursion_mv = below / 1m
+  end
   if wakes = 0
     let wake_first_us = this_us
+    let ready_margin_cold_ns = margin
+    let excursion_cold_mv = this_excursion_mv
   end
   let wake_us = this_us
+  let ready_margin_warm_ns = margin
+  let excursion_warm_mv = this_excursion_mv
   let wakes = wakes + 1
   let t_from = t_fall
 end
@@ -170,6 +198,10 @@ echo "wakes = $&wakes"
 echo "wake_first_us = $&wake_first_us"
 echo "wake_us = $&wake_us"
 echo "ready_margin_ns = $&ready_margin_ns"
+echo "ready_margin_cold_ns = $&ready_margin_cold_ns"
+echo "ready_margin_warm_ns = $&ready_margin_warm_ns"
+echo "excursion_cold_mv = $&excursion_cold_mv"
+echo "excursion_warm_mv = $&excursion_warm_mv"
 echo "wakes_unready = $&wakes_unready"
 echo "kicks = $&kicks"
 echo "kick_ns = $&kick_ns"

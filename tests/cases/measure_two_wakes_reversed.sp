@@ -3,6 +3,8 @@ measure test: a cold wake with READY 150 ns after the line, a warm wake with REA
 * expect wake_first_us 1.2 0.005
 * expect wake_us 0.4 0.005
 * expect ready_margin_ns 40 3
+* expect ready_margin_cold_ns 150 3
+* expect ready_margin_warm_ns 40 3
 vpd pd 0 pwl(0 1.2 1u 1.2 1.001u 0 3u 0 3.001u 1.2 4u 1.2 4.001u 0)
 vrel rel_amp 0 pwl(0 0 1.3u 0 1.301u 1.2 3u 1.2 3.001u 0 4.2u 0 4.201u 1.2)
 vready ready 0 pwl(0 0 2.35u 0 2.351u 1.2 3u 1.2 3.001u 0 4.44u 0 4.441u 1.2)
