@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 
-.PHONY: all build sim corners mc test check signoff clean
+.PHONY: all build sim corners mc test check signoff clean layout lvs pex rules
 all: build
 
 build: $(LEAVES) $(SEQ)
@@ -40,6 +40,41 @@ build/seq/sg13g2_stdcell_functional.v:
 
 build/seq/sulva_seq.vvp: rtl/sulva_seq.sv build/seq/sg13g2_stdcell_functional.v
 	iverilog -g2012 -s sulva_seq -o $@ rtl/sulva_seq.sv build/seq/sg13g2_stdcell_functional.v $(STDCELL)/verilog/sg13g2_udp.v
+
+# drawn amplifier core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+RUN_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+OTA_GDS := build/layout/sulva_ota.gds
+
+layout: $(OTA_GDS)
+
+$(OTA_GDS): layout/sulva_ota.tcl layout/pcells.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sulva_ota.tcl > build/layout/magic.log 2>&1
+	test -s $@
+
+# The layout loses the schematic's estimated wire loads (CW*), so LVS and
+# extraction compare against a copy without them.
+build/layout/sulva_ota_nowire.spice: build/xschem/sulva_ota.spice
+	mkdir -p build/layout
+	sed -e '/^CW/d' $< > $@
+
+# KLayout DRC on one thread, then the match and extraction through signoff
+lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice
+	rm -rf build/layout/drc
+	python3 $(RUN_DRC) --path=$(OTA_GDS) --topcell=sulva_ota --run_dir=build/layout/drc \
+		--mp=1 --density_thr=1 --no_density > build/layout/drc.log 2>&1 || true
+	grep 'Number of DRC errors' build/layout/drc.log
+	grep -q 'No DRC violations' build/layout/drc.log
+	signoff extract signoff/sulva_ota.toml sulva_ota
+
+# capacitance-only extraction, the netlist that the checks simulate
+pex: lvs
+	grep -c '^C' build/extracted/sulva_ota.spice
+
+# own measure of LU.b and the wide-metal spacing on the drawn core
+rules: $(OTA_GDS)
+	$(PYTHON_EXE) layout/rules.py $(OTA_GDS)
 
 # main job: the macro bench as transistors at typical
 sim: build
