@@ -59,8 +59,13 @@ build/layout/sulva_ota_nowire.spice: build/xschem/sulva_ota.spice
 	mkdir -p build/layout
 	sed -e '/^CW/d' $< > $@
 
+# the bias block as a subcircuit, for the loop bench on the drawn core
+build/layout/sulva_bias_sub.spice: build/xschem/sulva_bias.spice
+	mkdir -p build/layout
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
 # KLayout DRC on one thread, then the match and extraction through signoff
-lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice
+lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice
 	rm -rf build/layout/drc
 	python3 $(RUN_DRC) --path=$(OTA_GDS) --topcell=sulva_ota --run_dir=build/layout/drc \
 		--mp=1 --density_thr=1 --no_density > build/layout/drc.log 2>&1 || true
