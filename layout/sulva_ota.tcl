@@ -1,30 +1,32 @@
 # sulva_ota layout, drawn in Magic batch mode; writes $out_dir/sulva_ota.gds
 # Run: magic -dnull -noconsole -rcfile <ihp-sg13g2.magicrc> layout/sulva_ota.tcl
 
-# devices: name, type, total w and l (as in the schematic), drawn fingers, nets
+# devices: name, type, total w and l, fingers, nets, all as in the schematic
+# Fingers follow the schematic's ng, because a wider finger shifts the
+# threshold and with it every mirror ratio, which LVS does not see.
 # MOS nets are D G S, passives P M (a MIM's top plate first).
 set devices {
-    MT1   nmos  6    2     2   {tm1 VBN VSS}
-    MT1C  nmos  12   0.5   4   {tail1 cas tm1}
-    M1T   nmos  48   0.25  8   {d1 INP fbr}
-    M1B   nmos  48   0.2   8   {fbr INP tail1}
-    M2T   nmos  48   0.25  8   {g1 INN fbl}
-    M2B   nmos  48   0.2   8   {fbl INN tail1}
-    M3T   pmos  3    0.5   2   {ml g1 VDD}
-    M3B   pmos  3    0.5   2   {g1 g1 ml}
-    M4T   pmos  3    0.5   2   {mr g1 VDD}
-    M4B   pmos  3    0.5   2   {d1 g1 mr}
+    MT1   nmos  6    2     6   {tm1 VBN VSS}
+    MT1C  nmos  12   0.5   6   {tail1 cas tm1}
+    M1T   nmos  48   0.25  4   {d1 INP fbr}
+    M1B   nmos  48   0.2   4   {fbr INP tail1}
+    M2T   nmos  48   0.25  4   {g1 INN fbl}
+    M2B   nmos  48   0.2   4   {fbl INN tail1}
+    M3T   pmos  3    0.5   1   {ml g1 VDD}
+    M3B   pmos  3    0.5   1   {g1 g1 ml}
+    M4T   pmos  3    0.5   1   {mr g1 VDD}
+    M4B   pmos  3    0.5   1   {d1 g1 mr}
     MR    nmos  1    2     1   {trep VBN VSS}
     MRC   nmos  2    0.5   1   {nrep cas trep}
     MRT   pmos  1    0.5   1   {mrep nrep VDD}
     MRB   pmos  1    0.5   1   {nrep nrep mrep}
-    MT2   pmos  80   2     8   {tail2 pgate VDD}
+    MT2   pmos  80   2     40  {tail2 pgate VDD}
     M5    pmos  80   1     8   {g2 n1 tail2}
     M6    pmos  80   1     8   {d2 nrep tail2}
     M7    nmos  1    2     1   {g2 g2 VSS}
     M8    nmos  1    2     1   {d2 g2 VSS}
-    M10T  pmos  162  0.5   18  {m10 n1 VDD}
-    M10B  pmos  162  0.5   18  {x10 n1 m10}
+    M10T  pmos  162  0.5   27  {m10 n1 VDD}
+    M10B  pmos  162  0.5   27  {x10 n1 m10}
     M11   nmos  2    0.3   1   {x11 n2 VSS}
     MSP   pmos  24   0.13  4   {OUT OUTENB x10}
     MSN   pmos  20   0.2   4   {x11 OUTENB OUT}
@@ -47,18 +49,17 @@ set ports {VDD VSS INP INN OUT VBN VBNC VBP OUTEN OUTENB REL RELB}
 # rows from the bottom: device type, well or substrate net, units
 # Each entry is one unit of a device, so a device's fingers are shared out
 # among its entries. A dummy:NAME unit copies NAME and is tied to the row's
-# well net. The stage-1 pair and its load are common centroid (ABBA ABBA),
-# the stage-2 pair is interdigitated.
+# well net. The stage-1 pair is ABBA ABBA in each of its two rows, its load
+# is crossed over two rows, and the stage-2 pair is interdigitated.
 set rows {
     nmos VSS {dummy:M1B M1B M2B M2B M1B M1B M2B M2B M1B dummy:M1B}
     nmos VSS {dummy:M1T M1T M2T M2T M1T M1T M2T M2T M1T dummy:M1T}
     nmos VSS {MT1 MT1C MR MRC M7 M8 M11 MH1 MHL MHR MGNO MGP}
     nmos VSS {RC1 RC2}
-    pmos VDD {dummy:M3T M3T M4T M4T M3T dummy:M3T dummy:M3B M3B M4B M4B M3B dummy:M3B
-              MRT MRB MH2 MGN MGPO}
-    pmos VDD {M10T M10T M10T M10T M10T M10T M10T M10T M10T MSP MSP}
-    pmos VDD {M10B M10B M10B M10B M10B M10B M10B M10B M10B MSN MSN}
-    pmos VDD {MT2 MT2 MT2 MT2}
+    pmos VDD {dummy:M3T M3T M4T dummy:M3T MRT MH2 MGN MT2}
+    pmos VDD {dummy:M4B M4B M3B dummy:M4B MRB MGPO MT2}
+    pmos VDD {M10T M10T M10T MSP MSP MT2}
+    pmos VDD {M10B M10B M10B MSN MSN MT2}
     pmos tail2 {dummy:M5 M5 M6 M5 M6 M5 M6 M5 M6 dummy:M6}
 }
 
