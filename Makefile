@@ -9,11 +9,12 @@ export TMPDIR := /tmp
 
 LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
+DRAWN := build/layout/sulva_ota.gds build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice
 
 .PHONY: all build sim corners mc test check signoff clean layout lvs pex rules
 all: build
 
-build: $(LEAVES) $(SEQ)
+build: $(LEAVES) $(SEQ) $(DRAWN)
 
 # leaf schematics
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -77,8 +78,9 @@ lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.
 pex: lvs
 	grep -c '^C' build/extracted/sulva_ota.spice
 
-# own measure of LU.b and the wide-metal spacing on the drawn core
+# own measure of LU.b and the wide-metal spacing: its tests, then the drawn core
 rules: $(OTA_GDS)
+	$(PYTHON_EXE) tests/run_rules.py
 	$(PYTHON_EXE) layout/rules.py $(OTA_GDS)
 
 # main job: the macro bench as transistors at typical

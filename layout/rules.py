@@ -1,12 +1,6 @@
-"""Own measure of two IHP SG13G2 rules on a GDS: LU.b and the wide-metal spacing.
+"""Own measure of LU.b and the wide-metal spacing of IHP SG13G2 on a GDS.
 
-LU.b: every part of an N+ area (Activ without pSD, outside NWell) must lie within
-20 um of a substrate tie (Activ with pSD and a contact, outside NWell). The
-spacing rules: beside a line wider than W, over a parallel run above R, the
-space must be at least S. Prints one figure a line and exits 0 on a pass,
-1 on a violation and 2 when the check cannot run.
-
-Usage: $PYTHON_EXE layout/rules.py LAYOUT.gds [TOPCELL]
+Usage: $PYTHON_EXE layout/rules.py LAYOUT.gds [TOPCELL]; exit 0 pass, 1 violation, 2 cannot run.
 """
 import math
 import os
@@ -79,6 +73,7 @@ def point_distance(point, polygons):
     return best
 
 
+# N+ is Activ without pSD outside NWell, a tie is Activ with pSD and a contact outside NWell
 def check_lu_b(layout, top):
     dbu = layout.dbu
     nwell = region(layout, top, NWELL)
@@ -140,6 +135,7 @@ def projected_run(edge, onto):
     return max(0.0, min(b, length) - max(a, 0.0))
 
 
+# space beside lines wider than width, over a parallel run above run
 def check_spacing(layout, top, rule, layer, width, run, space):
     dbu = layout.dbu
     metal = region(layout, top, layer)
