@@ -11,7 +11,7 @@ LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 DRAWN := build/layout/sulva_ota.gds build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice
 
-.PHONY: all build sim corners mc test check signoff clean layout lvs pex rules
+.PHONY: all build sim corners mc test check signoff clean layout lvs pex rules picture
 all: build
 
 build: $(LEAVES) $(SEQ) $(DRAWN)
@@ -74,9 +74,15 @@ lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.
 	grep -q 'No DRC violations' build/layout/drc.log
 	signoff extract signoff/sulva_ota.toml sulva_ota
 
-# capacitance-only extraction, the netlist that the checks simulate
+# capacitance-only extraction, then the loop bench on it at the three corners
 pex: lvs
-	grep -c '^C' build/extracted/sulva_ota.spice
+	awk '/^C/ {total += $$4} END {printf "sulva_ota wiring capacitance = %.1f fF\n", total * 1e15}' build/extracted/sulva_ota.spice
+	signoff sim signoff/sulva_ota.toml loop --corner $(CORNERS) 2>&1 | tee build/layout/pex_loop.log
+
+# picture for the layout note, committed with its generator
+picture: $(OTA_GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(OTA_GDS) \
+		-rd png=doc/sulva_ota_layout.png -r layout/png.py
 
 # own measure of LU.b and the wide-metal spacing: its tests, then the drawn core
 rules: $(OTA_GDS)
