@@ -175,9 +175,11 @@ def main():
         fail_to_run("usage: rules.py LAYOUT.gds [TOPCELL]")
     layout, top = load(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else "")
     print(f"rules: {sys.argv[1]}, cell {top.name}")
-    passed = check_lu_b(layout, top)
+    failed = 0 if check_lu_b(layout, top) else 1
     for rule in SPACING:
-        passed = check_spacing(layout, top, *rule) and passed
+        failed += 0 if check_spacing(layout, top, *rule) else 1
+    passed = failed == 0
+    print(f"rules_failed = {failed}")
     print("rules: PASS" if passed else "rules: FAIL")
     sys.exit(0 if passed else 1)
 

@@ -48,7 +48,7 @@ def write_case(path, out):
 def check(name, expects, result):
     figures = {}
     for line in result.stdout.splitlines():
-        match = re.match(r"^(\S+ \S+) = (\S+)$", line)
+        match = re.match(r"^(\S+(?: \S+)?) = (\S+)$", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     misses = []
