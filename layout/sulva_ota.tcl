@@ -65,7 +65,6 @@ set rows {
 
 set pdk $env(PDK_ROOT)/ihp-sg13g2
 set out_dir build/layout
-if {[info exists env(LAYOUT_OUT)]} {set out_dir $env(LAYOUT_OUT)}
 file mkdir $out_dir
 
 # grid and paint helpers
@@ -98,13 +97,15 @@ foreach name [array names dev] {
         }
         set fingers($name) [expr {$nf / $count($name)}]
         set finger_w($name) [expr {double($w) / $nf}]
+        if {abs($finger_w($name) * 200 - round($finger_w($name) * 200)) > 1e-6} {
+            error "$name: finger width $finger_w($name) um is off the 5 nm grid"
+        }
     }
 }
 
 # passives from the kit's PCells, one wrapper cell each
 set spec {}
-foreach name [array names dev] {
-    lassign $dev($name) type w l nf nets
+foreach {name type w l nf nets} $devices {
     if {$type eq "rppd"} {lappend spec "sulva_[string tolower $name] rppd w=${w}u,l=${l}u,b=0"}
     if {$type eq "cmim"} {lappend spec "sulva_[string tolower $name] cmim w=${w}u,l=${l}u"}
 }
