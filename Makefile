@@ -51,8 +51,12 @@ layout: $(OTA_GDS)
 
 $(OTA_GDS): layout/sulva_ota.tcl layout/pcells.py
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sulva_ota.tcl > build/layout/magic.log 2>&1
-	test -s $@
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sulva_ota.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || (grep -i error build/layout/magic.log; false)
+
+# Magic exits 0 after an error in its script, so the GDS is removed first and
+# its absence is the failure.
 
 # The layout loses the schematic's estimated wire loads (CW*), so LVS and
 # extraction compare against a copy without them.
@@ -77,7 +81,8 @@ lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.
 # capacitance-only extraction, then the loop bench on it at the three corners
 pex: lvs
 	awk '/^C/ {total += $$4} END {printf "sulva_ota wiring capacitance = %.1f fF\n", total * 1e15}' build/extracted/sulva_ota.spice
-	signoff sim signoff/sulva_ota.toml loop --corner $(CORNERS) 2>&1 | tee build/layout/pex_loop.log
+	signoff sim signoff/sulva_ota.toml loop --corner $(CORNERS) > build/layout/pex_loop.log 2>&1; \
+		status=$$?; cat build/layout/pex_loop.log; exit $$status
 
 # picture for the layout note, committed with its generator
 picture: $(OTA_GDS)
