@@ -13,11 +13,12 @@ export TMPDIR := /tmp
 
 LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
+DRAWN := build/layout/sulva_ota.gds build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice
 
-.PHONY: all build sim corners crossings mc test check signoff clean
+.PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture
 all: build
 
-build: $(LEAVES) $(SEQ)
+build: $(LEAVES) $(SEQ) $(DRAWN)
 
 # leaf schematics
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -44,6 +45,57 @@ build/seq/sg13g2_stdcell_functional.v:
 
 build/seq/sulva_seq.vvp: rtl/sulva_seq.sv build/seq/sg13g2_stdcell_functional.v
 	iverilog -g2012 -s sulva_seq -o $@ rtl/sulva_seq.sv build/seq/sg13g2_stdcell_functional.v $(STDCELL)/verilog/sg13g2_udp.v
+
+# drawn amplifier core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+RUN_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+OTA_GDS := build/layout/sulva_ota.gds
+
+layout: $(OTA_GDS)
+
+$(OTA_GDS): layout/sulva_ota.tcl layout/pcells.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sulva_ota.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || (grep -i error build/layout/magic.log; false)
+
+# Magic exits 0 after an error in its script, so the GDS is removed first and
+# its absence is the failure.
+
+# The layout loses the schematic's estimated wire loads (CW*), so LVS and
+# extraction compare against a copy without them.
+build/layout/sulva_ota_nowire.spice: build/xschem/sulva_ota.spice
+	mkdir -p build/layout
+	sed -e '/^CW/d' $< > $@
+
+# the bias block as a subcircuit, for the loop bench on the drawn core
+build/layout/sulva_bias_sub.spice: build/xschem/sulva_bias.spice
+	mkdir -p build/layout
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# KLayout DRC on one thread, then the match and extraction through signoff
+lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice
+	rm -rf build/layout/drc
+	python3 $(RUN_DRC) --path=$(OTA_GDS) --topcell=sulva_ota --run_dir=build/layout/drc \
+		--mp=1 --density_thr=1 --no_density > build/layout/drc.log 2>&1 || true
+	grep 'Number of DRC errors' build/layout/drc.log
+	grep -q 'No DRC violations' build/layout/drc.log
+	signoff extract signoff/sulva_ota.toml sulva_ota
+
+# capacitance-only extraction, then the loop bench on it at the three corners
+pex: lvs
+	awk '/^C/ {total += $$4} END {printf "sulva_ota wiring capacitance = %.1f fF\n", total * 1e15}' build/extracted/sulva_ota.spice
+	signoff sim signoff/sulva_ota.toml loop --corner $(CORNERS) 2>&1 | tee build/layout/pex_loop.log
+
+# picture for the layout note, committed with its generator
+picture: $(OTA_GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(OTA_GDS) \
+		-rd png=doc/sulva_ota_layout.png -r layout/png.py
+
+# own measure of LU.b and the wide-metal spacing: its tests, then the drawn core
+rules: $(OTA_GDS)
+	$(PYTHON_EXE) tests/run_rules.py
+	$(PYTHON_EXE) layout/rules.py $(OTA_GDS)
 
 # main job: the macro bench as transistors at typical
 sim: build
