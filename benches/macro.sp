@@ -56,7 +56,10 @@ echo "n1_cold_mv = $&n1_cold_mv"
 echo "n2_cold_mv = $&n2_cold_mv"
 echo "n1_warm_mv = $&n1_warm_mv"
 echo "n2_warm_mv = $&n2_warm_mv"
+let held_n1 = v(xcore.xota.n1)
+let held_n2 = v(xcore.xota.n2)
 rusage time
 .endc
 .include wake_measure.inc
+.include event_measure.inc
 .end

@@ -55,8 +55,8 @@ group "n1 replica" {
     MRC   nmos  {w=2u l=0.5u ng=1}       {nrd cas trep VSS}       {gated with the tail}
     MRT   pmos  {w=1u l=0.5u ng=1}       {mrep nrd VDD VDD}       {load density, a third of its width}
     MRB   pmos  {w=1u l=0.5u ng=1}       {nrd nrd mrep VDD}       {diode}
-    MRS   nmos  {w=2u l=0.5u ng=1}       {nrep REL nrd VSS}       {holds the M6 gate in power-down}
-    MRSP  pmos  {w=2u l=0.5u ng=1}       {nrep RELB nrd VDD}      {other half of the gate}
+    MRS   nmos  {w=8u l=0.5u ng=2}       {nrep REL nrd VSS}       {holds the M6 gate in power-down}
+    MRSP  pmos  {w=8u l=0.5u ng=2}       {nrep RELB nrd VDD}      {other half of the gate}
     MRQ   nmos  {w=2u l=0.5u ng=1}       {nrep RELB n1 VSS}       {nrep held on n1, so stage 2 stays balanced}
     MRQP  pmos  {w=2u l=0.5u ng=1}       {nrep REL n1 VDD}        {other half}
 }
@@ -86,19 +86,20 @@ group "compensation" {
 group "hold switches" {
     MH1   nmos  {w=4u l=0.5u ng=1}       {n1 REL d1 VSS}          {d1 to n1, off at Vgs -0.5 V}
     MH1D  nmos  {w=2u l=0.5u ng=1}       {n1 RELB n1 VSS}         {half-size dummy, takes back the MH1 charge}
-    MH2   pmos  {w=1u l=0.13u ng=1}      {n2 RELB h2 VDD}         {small, its charge lands on n2}
-    MH2D  pmos  {w=1u l=0.13u ng=1}      {h2 RELB d2 VDD}         {d2 sits at VDD in power-down}
+    MH2   pmos  {w=4u l=0.13u ng=1}      {n2 RELB h2 VDD}         {small, its charge lands on n2}
+    MH2D  pmos  {w=4u l=0.13u ng=1}      {h2 RELB d2 VDD}         {d2 sits at VDD in power-down}
     MH2T  nmos  {w=0.3u l=0.13u ng=1}    {h2 RELB VSS VSS}        {mid node to VSS, so MH2 is off hard}
-    MH2X  pmos  {w=0.5u l=0.13u ng=1}    {n2 REL n2 VDD}          {half-size dummy for MH2}
+    MH2X  pmos  {w=2u l=0.13u ng=1}      {n2 REL n2 VDD}          {half-size dummy for MH2}
     MCN2  pmos  {w=4u l=2u ng=1}         {VDD n2 VDD VDD}         {n2 hold, its gate current cancels M11}
-    MHL   nmos  {w=1u l=0.13u ng=1}      {fbl REL c1b VSS}        {small, its charge reaches n2 through Cc1}
+    MHL   nmos  {w=4u l=0.3u ng=1}       {fbl REL c1b VSS}        {Cc1 at fbl, its resistance is part of R1}
+    MHLD  nmos  {w=2u l=0.3u ng=1}       {c1b RELB c1b VSS}       {half-size dummy, its charge would reach n2}
     MHR   nmos  {w=10u l=0.3u ng=2}      {fbr REL c2b VSS}        {Cc2 at fbr}
 }
 group "drain ties, power-down" {
-    MTA   nmos  {w=2u l=0.5u ng=1}       {d1 RELB g1 VSS}         {d1 to g1 while n1 is held}
-    MTAP  pmos  {w=2u l=0.5u ng=1}       {d1 REL g1 VDD}          {other half}
-    MTB   nmos  {w=2u l=0.5u ng=1}       {d2 RELB g2 VSS}         {d2 to g2 while n2 is held}
-    MTBP  pmos  {w=2u l=0.5u ng=1}       {d2 REL g2 VDD}          {other half}
+    MTA   nmos  {w=1u l=0.5u ng=1}       {d1 RELB g1 VSS}         {d1 to g1 while n1 is held}
+    MTAP  pmos  {w=1u l=0.5u ng=1}       {d1 REL g1 VDD}          {other half}
+    MTB   nmos  {w=1u l=0.5u ng=1}       {d2 RELB g2 VSS}         {d2 to g2 while n2 is held}
+    MTBP  pmos  {w=1u l=0.5u ng=1}       {d2 REL g2 VDD}          {other half}
 }
 group "current enable, REL or OUTEN" {
     MEP1  pmos  {w=0.5u l=0.13u ng=1}    {ep REL VDD VDD}         {NOR}
