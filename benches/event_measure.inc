@@ -1,4 +1,5 @@
 * Held-node steps of the warm wake in the macro bench, shared with the test decks in tests/cases
+* wake_measure.inc linearizes onto a new plot, so this file is included ahead of it.
 * Needs the vectors pd, out_en and rel_amp, and held_n1 and held_n2 set from the two held nodes.
 * The warm wake is the last PD fall, its power-down entry the last PD rise, and its out_en and
 * rel_amp the last rising edges. Every figure is in mV against the value held just before the

@@ -60,6 +60,6 @@ let held_n1 = v(xcore.xota.n1)
 let held_n2 = v(xcore.xota.n2)
 rusage time
 .endc
-.include wake_measure.inc
 .include event_measure.inc
+.include wake_measure.inc
 .end

@@ -1,0 +1,23 @@
+measure test: held-node and wake measures in the order of the macro bench, on one warm wake
+* expect n1_outen_mv 3 0.05
+* expect n2_rel_mv 12 0.05
+* expect wakes 2 0
+* expect kicks 1 0
+vpd pd 0 pwl(0 1.2 0.2u 1.2 0.201u 0 2u 0 2.001u 1.2 5u 1.2 5.001u 0)
+vout out_en 0 pwl(0 0 0.5u 0 0.501u 1.2 2u 1.2 2.001u 0 5.2u 0 5.201u 1.2)
+vrel rel_amp 0 pwl(0 0 0.5u 0 0.501u 1.2 2u 1.2 2.001u 0 5.22u 0 5.221u 1.2)
+vready ready 0 pwl(0 0 5.8u 0 5.801u 1.2)
+vkick kick 0 pwl(0 0 6.5u 0 6.501u 1.2)
+vline line 0 pwl(0 0.75 5.3u 0.75 5.4u 0.752 5.6u 0.75)
+vn1 n1 0 pwl(0 0.6 2.05u 0.6 2.1u 0.64 3.1u 0.64 4.9u 0.642 5.2u 0.642 5.205u 0.603 5.221u 0.603 5.25u 0.592 5.3u 0.597 5.5u 0.6)
+vn2 n2 0 pwl(0 0.7 2.05u 0.7 2.1u 0.68 3.1u 0.68 4.9u 0.677 5.2u 0.677 5.205u 0.701 5.221u 0.701 5.25u 0.712 5.3u 0.705 5.5u 0.7)
+
+.control
+set num_threads=1
+tran 1n 7.5u
+let held_n1 = v(n1)
+let held_n2 = v(n2)
+.endc
+.include ../../benches/event_measure.inc
+.include ../../benches/wake_measure.inc
+.end
