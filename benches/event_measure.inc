@@ -3,7 +3,9 @@
 * Needs the vectors pd, out_en and rel_amp, and held_n1 and held_n2 set from the two held nodes.
 * The warm wake is the last PD fall, its power-down entry the last PD rise, and its out_en and
 * rel_amp the last rising edges. Every figure is in mV against the value held just before the
-* power-down entry, which is the operating value of the settled amplifier.
+* power-down entry, which is the operating value of the settled amplifier. The rel_amp figure
+* skips the first 2 ns after the edge, where the hold switches and their dummies switch a fraction
+* of a nanosecond apart and LINE cannot follow.
 
 .control
 let found_pd = 0
@@ -54,6 +56,7 @@ let t_held_to = t_entry - 10n
 let t_in = t_entry + 1u
 let t_end = t_out - 2n
 let t_post = t_rel - 2n
+let t_settle = t_rel + 2n
 let t_after = t_rel + 500n
 
 * each held node
@@ -67,8 +70,8 @@ meas tran n1_op avg held_n1 from=$&t_held_from to=$&t_held_to
 meas tran n1_in find held_n1 at=$&t_in
 meas tran n1_end find held_n1 at=$&t_end
 meas tran n1_post find held_n1 at=$&t_post
-meas tran n1_high max held_n1 from=$&t_rel to=$&t_after
-meas tran n1_low min held_n1 from=$&t_rel to=$&t_after
+meas tran n1_high max held_n1 from=$&t_settle to=$&t_after
+meas tran n1_low min held_n1 from=$&t_settle to=$&t_after
 let ran = (n1_op gt -1e29) & (n1_in gt -1e29) & (n1_end gt -1e29)
 let ran = ran & (n1_post gt -1e29) & (n1_high gt -1e29) & (n1_low gt -1e29)
 if ran = 0
@@ -94,8 +97,8 @@ meas tran n2_op avg held_n2 from=$&t_held_from to=$&t_held_to
 meas tran n2_in find held_n2 at=$&t_in
 meas tran n2_end find held_n2 at=$&t_end
 meas tran n2_post find held_n2 at=$&t_post
-meas tran n2_high max held_n2 from=$&t_rel to=$&t_after
-meas tran n2_low min held_n2 from=$&t_rel to=$&t_after
+meas tran n2_high max held_n2 from=$&t_settle to=$&t_after
+meas tran n2_low min held_n2 from=$&t_settle to=$&t_after
 let ran = (n2_op gt -1e29) & (n2_in gt -1e29) & (n2_end gt -1e29)
 let ran = ran & (n2_post gt -1e29) & (n2_high gt -1e29) & (n2_low gt -1e29)
 if ran = 0

@@ -64,7 +64,7 @@ group "stage 2" {
     MT2   pmos  {w=80u l=2u ng=40}       {tail2 VBP VDD VDD}      {40 units, gate stays on VBP}
     M5    pmos  {w=80u l=1u ng=8}        {g2 n1 tail2 tail2}      {weak inversion for tail headroom}
     M6    pmos  {w=80u l=1u ng=8}        {d2 nrep tail2 tail2}    {matches M5}
-    M7    nmos  {w=1u l=2u ng=1}         {g2 g2 s78 VSS}          {n2 near 0.7 V}
+    M7    nmos  {w=1u l=2u ng=1}         {g2 g2 s78 VSS}          {n2 near 0.7 V, long for stage-2 gain}
     M8    nmos  {w=1u l=2u ng=1}         {d2 g2 s78 VSS}          {matches M7}
     MS78  nmos  {w=4u l=0.13u ng=1}      {s78 runl VSS VSS}       {stage-2 switch, tail and pair go to VDD}
 }
