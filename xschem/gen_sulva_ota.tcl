@@ -51,12 +51,13 @@ group "stage 1 load, split length" {
     M4B   pmos  {w=3u l=0.5u ng=1}       {d1 g1 mr VDD}           {drives d1}
 }
 group "n1 replica" {
-    MR    nmos  {w=1u l=2u ng=1}         {trep VBN VSS VSS}       {1 unit}
-    MRC   nmos  {w=2u l=0.5u ng=1}       {nrd cas trep VSS}       {gated with the tail}
-    MRT   pmos  {w=1u l=0.5u ng=1}       {mrep nrd VDD VDD}       {load density, a third of its width}
-    MRB   pmos  {w=1u l=0.5u ng=1}       {nrd nrd mrep VDD}       {diode}
-    MRS   nmos  {w=8u l=0.5u ng=2}       {nrep REL nrd VSS}       {holds the M6 gate in power-down}
-    MRSP  pmos  {w=8u l=0.5u ng=2}       {nrep RELB nrd VDD}      {other half of the gate}
+    MR    nmos  {w=4u l=2u ng=4}         {trep VBN VSS VSS}       {4 units, so nrd settles within a cycle}
+    MRC   nmos  {w=8u l=0.5u ng=4}       {nrd cas trep VSS}       {gated with the tail}
+    MRT   pmos  {w=4u l=0.5u ng=4}       {mrep nrd VDD VDD}       {load density}
+    MRB   pmos  {w=4u l=0.5u ng=4}       {nrd nrd mrep VDD}       {diode}
+    MRS   nmos  {w=0.3u l=2u ng=1}       {nrep REL nrd VSS}       {weak, nrep leaves the held n1 level slowly}
+    MRSP  pmos  {w=0.3u l=2u ng=1}       {nrep RELB nrd VDD}      {other half of the gate}
+    CNR   cmim  {w=36u l=36u}            {nrep VSS}               {2 pF, keeps nrep still at AC}
     MRQ   nmos  {w=2u l=0.5u ng=1}       {nrep RELB n1 VSS}       {nrep held on n1, so stage 2 stays balanced}
     MRQP  pmos  {w=2u l=0.5u ng=1}       {nrep REL n1 VDD}        {other half}
 }
@@ -89,8 +90,9 @@ group "hold switches" {
     MH2   pmos  {w=4u l=0.13u ng=1}      {n2 RELB h2 VDD}         {small, its charge lands on n2}
     MH2D  pmos  {w=4u l=0.13u ng=1}      {h2 RELB d2 VDD}         {d2 sits at VDD in power-down}
     MH2T  nmos  {w=0.3u l=0.13u ng=1}    {h2 RELB VSS VSS}        {mid node to VSS, so MH2 is off hard}
-    MH2X  pmos  {w=2u l=0.13u ng=1}      {n2 REL n2 VDD}          {half-size dummy for MH2}
-    MCN2  pmos  {w=4u l=2u ng=1}         {VDD n2 VDD VDD}         {n2 hold, its gate current cancels M11}
+    MH2X  pmos  {w=3.5u l=0.13u ng=1}    {n2 REL n2 VDD}          {dummy for MH2, sized on the wake}
+    MCN2  pmos  {w=2.5u l=2u ng=1}       {VDD n2 VDD VDD}         {n2 hold, its gate current cancels M11}
+    MCN1  nmos  {w=1.4u l=1.4u ng=1}     {VSS n1 VSS VSS}         {its gate current cancels that of M10}
     MHL   nmos  {w=4u l=0.3u ng=1}       {fbl REL c1b VSS}        {Cc1 at fbl, its resistance is part of R1}
     MHLD  nmos  {w=2u l=0.3u ng=1}       {c1b RELB c1b VSS}       {half-size dummy, its charge would reach n2}
     MHR   nmos  {w=10u l=0.3u ng=2}      {fbr REL c2b VSS}        {Cc2 at fbr}
