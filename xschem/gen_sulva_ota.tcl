@@ -39,10 +39,10 @@ group "stage 1 tail" {
     MT1C  nmos  {w=12u l=0.5u ng=6}      {tail1 cas tm1 VSS}      {cascode, gated at cas}
 }
 group "stage 1 pair, split length" {
-    M1T   nmos  {w=48u l=0.25u ng=4}     {d1 INP fbr VSS}         {weak inversion, sets r_m at fbr}
-    M1B   nmos  {w=48u l=0.13u ng=4}     {fbr INP tail1 VSS}      {short bottom, high threshold, f near 0.9}
-    M2T   nmos  {w=48u l=0.25u ng=4}     {g1 INN fbl VSS}         {matches M1T}
-    M2B   nmos  {w=48u l=0.13u ng=4}     {fbl INN tail1 VSS}      {matches M1B}
+    M1T   nmos  {w=64u l=0.25u ng=4}     {d1 INP fbr VSS}         {weak inversion, area for offset}
+    M1B   nmos  {w=64u l=0.13u ng=4}     {fbr INP tail1 VSS}      {short bottom, high threshold, f near 0.9}
+    M2T   nmos  {w=64u l=0.25u ng=4}     {g1 INN fbl VSS}         {matches M1T}
+    M2B   nmos  {w=64u l=0.13u ng=4}     {fbl INN tail1 VSS}      {matches M1B}
 }
 group "stage 1 load, split length" {
     M3T   pmos  {w=3u l=0.5u ng=1}       {ml g1 VDD VDD}          {Vov 0.15 V, area for offset}
