@@ -6,4 +6,4 @@ Loop bench, schematic: fu 4.60, 3.57 and 5.95 MHz, phase margin 72.4, 77.4 and 6
 
 Two changes on top did not help: M7 and M8 at w 0.3u l 0.3u (g2 at the n2 level) gave 10.1 mV and cost the crossing its margin (59.5 degrees), and the MH2 middle node tied to LINE instead of VSS gave 9.4 and 11.3 mV.
 
-The first cut's Cc1, Rc1, Cc2 and Rc2 were kept for this version, with 69.1 degrees at ff, 1.08 V and the lower excursion, and fu stays at 3.1 MHz at typical. Meeting fu and the rule together needs n2 to keep its capacitance at rel_amp, for example with Cc1 kept and a larger gm3, so that the rule gives the same doublets with a larger Cc1.
+The first cut's Cc1, Rc1, Cc2 and Rc2 were kept for this version, which reads 68.5 degrees at ff, 1.08 V with the final pair (w 64u), and fu stays at 3.1 MHz at typical. Meeting fu and the rule together needs n2 to keep its capacitance at rel_amp, for example with Cc1 kept and a larger gm3, so that the rule gives the same doublets with a larger Cc1.
