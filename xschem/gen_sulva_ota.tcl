@@ -87,7 +87,7 @@ group "compensation" {
 group "hold switches" {
     MH1   nmos  {w=4u l=0.5u ng=1}       {n1 REL d1 VSS}          {d1 to n1, off at Vgs -0.5 V}
     MH1D  nmos  {w=2u l=0.5u ng=1}       {n1 RELB n1 VSS}         {half-size dummy, takes back the MH1 charge}
-    MH2   pmos  {w=4u l=0.13u ng=1}      {n2 RELB h2 VDD}         {small, its charge lands on n2}
+    MH2   pmos  {w=4u l=0.13u ng=1}      {n2 RELB h2 VDD}         {d2 to n2, in series with MH2D}
     MH2D  pmos  {w=4u l=0.13u ng=1}      {h2 RELB d2 VDD}         {d2 sits at VDD in power-down}
     MH2T  nmos  {w=0.3u l=0.13u ng=1}    {h2 RELB VSS VSS}        {mid node to VSS, so MH2 is off hard}
     MH2X  pmos  {w=3.5u l=0.13u ng=1}    {n2 REL n2 VDD}          {dummy for MH2, sized on the wake}
@@ -110,7 +110,7 @@ group "current enable, REL or OUTEN" {
     MEN2  nmos  {w=0.3u l=0.13u ng=1}    {runa OUTEN VSS VSS}     {NOR}
     MIP   pmos  {w=1u l=0.13u ng=1}      {run runa VDD VDD}       {inverter}
     MIN   nmos  {w=0.5u l=0.13u ng=1}    {run runa VSS VSS}       {inverter}
-    MJP   pmos  {w=2u l=0.13u ng=1}      {runb run VDD VDD}       {drives the top switch}
+    MJP   pmos  {w=2u l=0.13u ng=1}      {runb run VDD VDD}       {drives the cascode pull-down}
     MJN   nmos  {w=1u l=0.13u ng=1}      {runb run VSS VSS}       {inverter}
     MKP   pmos  {w=0.5u l=0.13u ng=1}    {runl runb VDD VDD}      {one stage later for the bottom switch}
     MKN   nmos  {w=0.3u l=0.13u ng=1}    {runl runb VSS VSS}      {inverter}
