@@ -82,6 +82,7 @@ let n1_pd_mv = (n1_in - n1_op) / 1m
 let n1_drift_mv = (n1_end - n1_in) / 1m
 let n1_outen_mv = (n1_post - n1_op) / 1m
 let n1_outen_step_mv = (n1_post - n1_end) / 1m
+let n1_outen_abs_mv = abs(n1_outen_mv)
 let n1_rel_mv = (n1_high - n1_op) / 1m
 if (n1_op - n1_low) gt (n1_high - n1_op)
   let n1_rel_mv = (n1_low - n1_op) / 1m
@@ -120,6 +121,7 @@ echo "n1_drift_mv = $&n1_drift_mv"
 echo "n2_drift_mv = $&n2_drift_mv"
 echo "n1_outen_mv = $&n1_outen_mv"
 echo "n2_outen_mv = $&n2_outen_mv"
+echo "n1_outen_abs_mv = $&n1_outen_abs_mv"
 echo "n1_outen_step_mv = $&n1_outen_step_mv"
 echo "n2_outen_step_mv = $&n2_outen_step_mv"
 echo "n1_rel_mv = $&n1_rel_mv"

@@ -4,6 +4,7 @@ measure test: warm wake with known held-node steps, n1 settles low after rel_amp
 * expect n1_drift_mv 2 0.05
 * expect n2_drift_mv -3 0.05
 * expect n1_outen_mv 3 0.05
+* expect n1_outen_abs_mv 3 0.05
 * expect n2_outen_mv 1 0.05
 * expect n1_outen_step_mv -39 0.05
 * expect n2_outen_step_mv 24 0.05
