@@ -8,40 +8,67 @@
 set devices {
     MT1   nmos  6    2     6   {tm1 VBN VSS}
     MT1C  nmos  12   0.5   6   {tail1 cas tm1}
-    M1T   nmos  48   0.25  4   {d1 INP fbr}
-    M1B   nmos  48   0.2   4   {fbr INP tail1}
-    M2T   nmos  48   0.25  4   {g1 INN fbl}
-    M2B   nmos  48   0.2   4   {fbl INN tail1}
+    M1T   nmos  64   0.25  4   {d1 INP fbr}
+    M1B   nmos  64   0.13  4   {fbr INP tail1}
+    M2T   nmos  64   0.25  4   {g1 INN fbl}
+    M2B   nmos  64   0.13  4   {fbl INN tail1}
     M3T   pmos  3    0.5   1   {ml g1 VDD}
     M3B   pmos  3    0.5   1   {g1 g1 ml}
     M4T   pmos  3    0.5   1   {mr g1 VDD}
     M4B   pmos  3    0.5   1   {d1 g1 mr}
-    MR    nmos  1    2     1   {trep VBN VSS}
-    MRC   nmos  2    0.5   1   {nrep cas trep}
-    MRT   pmos  1    0.5   1   {mrep nrep VDD}
-    MRB   pmos  1    0.5   1   {nrep nrep mrep}
-    MT2   pmos  80   2     40  {tail2 pgate VDD}
+    MR    nmos  4    2     4   {trep VBN VSS}
+    MRC   nmos  8    0.5   4   {nrd cas trep}
+    MRT   pmos  4    0.5   4   {mrep nrd VDD}
+    MRB   pmos  4    0.5   4   {nrd nrd mrep}
+    MRS   nmos  0.3  2     1   {nrep REL nrd}
+    MRSP  pmos  0.3  2     1   {nrep RELB nrd}
+    MRQ   nmos  2    0.5   1   {nrep RELB n1}
+    MRQP  pmos  2    0.5   1   {nrep REL n1}
+    MT2   pmos  80   2     40  {tail2 VBP VDD}
     M5    pmos  80   1     8   {g2 n1 tail2}
     M6    pmos  80   1     8   {d2 nrep tail2}
-    M7    nmos  1    2     1   {g2 g2 VSS}
-    M8    nmos  1    2     1   {d2 g2 VSS}
+    M7    nmos  1    2     1   {g2 g2 s78}
+    M8    nmos  1    2     1   {d2 g2 s78}
+    MS78  nmos  4    0.13  1   {s78 runl VSS}
     M10T  pmos  162  0.5   27  {m10 n1 VDD}
     M10B  pmos  162  0.5   27  {x10 n1 m10}
     M11   nmos  2    0.3   1   {x11 n2 VSS}
     MSP   pmos  24   0.13  4   {OUT OUTENB x10}
     MSN   pmos  20   0.2   4   {x11 OUTENB OUT}
     MH1   nmos  4    0.5   1   {n1 REL d1}
-    MH2   pmos  2    0.5   1   {n2 RELB d2}
+    MH1D  nmos  2    0.5   1   {n1 RELB n1}
+    MH2   pmos  4    0.13  1   {n2 RELB h2}
+    MH2D  pmos  4    0.13  1   {h2 RELB d2}
+    MH2T  nmos  0.3  0.13  1   {h2 RELB VSS}
+    MH2X  pmos  3.5  0.13  1   {n2 REL n2}
+    MCN2  pmos  2.5  2     1   {VDD n2 VDD}
+    MCN1  nmos  1.4  1.4   1   {VSS n1 VSS}
     MHL   nmos  4    0.3   1   {fbl REL c1b}
+    MHLD  nmos  2    0.3   1   {c1b RELB c1b}
     MHR   nmos  10   0.3   2   {fbr REL c2b}
-    MGN   pmos  2    0.5   1   {cas RELB VBNC}
-    MGNO  nmos  1    0.13  1   {cas RELB VSS}
-    MGP   nmos  2    0.5   1   {pgate REL VBP}
-    MGPO  pmos  1    0.13  1   {pgate REL VDD}
+    MTA   nmos  1    0.5   1   {d1 RELB g1}
+    MTAP  pmos  1    0.5   1   {d1 REL g1}
+    MTB   nmos  1    0.5   1   {d2 RELB g2}
+    MTBP  pmos  1    0.5   1   {d2 REL g2}
+    MEP1  pmos  0.5  0.13  1   {ep REL VDD}
+    MEP2  pmos  0.5  0.13  1   {runa OUTEN ep}
+    MEN1  nmos  0.3  0.13  1   {runa REL VSS}
+    MEN2  nmos  0.3  0.13  1   {runa OUTEN VSS}
+    MIP   pmos  1    0.13  1   {run runa VDD}
+    MIN   nmos  0.5  0.13  1   {run runa VSS}
+    MJP   pmos  2    0.13  1   {runb run VDD}
+    MJN   nmos  1    0.13  1   {runb run VSS}
+    MKP   pmos  0.5  0.13  1   {runl runb VDD}
+    MKN   nmos  0.3  0.13  1   {runl runb VSS}
+    MGN1  nmos  2    0.13  1   {gmid run VBNC}
+    MGN2  nmos  2    0.13  1   {cas run gmid}
+    MGNT  pmos  0.3  0.13  1   {gmid run VDD}
+    MGNO  nmos  1    0.13  1   {cas runb VSS}
     RC1   rppd  0.5  33    1   {c1a c1b}
     RC2   rppd  2    0.5   1   {c2a c2b}
     CC1   cmim  28   28    1   {n2 c1a}
     CC2   cmim  55   55    1   {c2a OUT}
+    CNR   cmim  36   36    1   {nrep VSS}
 }
 
 set ports {VDD VSS INP INN OUT VBN VBNC VBP OUTEN OUTENB REL RELB}
@@ -54,11 +81,12 @@ set ports {VDD VSS INP INN OUT VBN VBNC VBP OUTEN OUTENB REL RELB}
 set rows {
     nmos VSS {dummy:M1B M1B M2B M2B M1B M1B M2B M2B M1B dummy:M1B}
     nmos VSS {dummy:M1T M1T M2T M2T M1T M1T M2T M2T M1T dummy:M1T}
-    nmos VSS {MT1 MT1C MR MRC M7 M8 M11 MH1 MHL MHR MGNO MGP}
+    nmos VSS {MT1 MT1C MR MRC MRS MRQ M7 M8 MS78 M11 MCN1}
+    nmos VSS {MH1 MH1D MHL MHLD MHR MTA MTB MH2T MEN1 MEN2 MIN MJN MKN MGN1 MGN2 MGNO}
     nmos VSS {RC1 RC2}
-    pmos VDD {dummy:M3T M3T M4T dummy:M3T MRT MH2 MGN MT2}
-    pmos VDD {dummy:M4B M4B M3B dummy:M4B MRB MGPO MT2}
-    pmos VDD {M10T M10T M10T MSP MSP MT2}
+    pmos VDD {dummy:M3T M3T M4T dummy:M3T MRT MRSP MRQP MCN2 MT2}
+    pmos VDD {dummy:M4B M4B M3B dummy:M4B MRB MH2 MH2D MH2X MTAP MTBP MT2}
+    pmos VDD {M10T M10T M10T MSP MSP MEP1 MEP2 MIP MJP MKP MGNT MT2}
     pmos VDD {M10B M10B M10B MSN MSN MT2}
     pmos tail2 {dummy:M5 M5 M6 M5 M6 M5 M6 M5 M6 dummy:M6}
 }
@@ -289,7 +317,7 @@ foreach key [array names track_y] {
 # MIM capacitors right of the risers, plates reached on Metal5 and TopMetal1
 set x_cap [expr {$x_riser + 3.0}]
 set y_cap 2.0
-foreach name {CC2 CC1} {
+foreach name {CC2 CC1 CNR} {
     lassign $dev($name) type w l nf nets
     set cell sulva_[string tolower $name]
     getcell $cell child 0 0 parent [g $x_cap]um [g $y_cap]um
@@ -327,13 +355,6 @@ foreach net $riser_nets {
         port make
     }
 }
-
-# OUTEN has no device in sulva_ota, so its pin is a bare Metal4 pad
-set x [expr {$x_riser + 0.3}]
-rect m4 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 1.0
-box [g [expr {$x - 0.15}]]um 0.4um [g [expr {$x + 0.15}]]um 1.0um
-label OUTEN c metal4
-port make
 
 select top cell
 puts "sulva_ota: [box values] um"
