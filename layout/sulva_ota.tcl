@@ -83,11 +83,15 @@ set rows {
     nmos VSS {dummy:M1T M1T M2T M2T M1T M1T M2T M2T M1T dummy:M1T}
     nmos VSS {MT1 MT1C MR MRC MRS MRQ M7 M8 MS78 M11 MCN1}
     nmos VSS {MH1 MH1D MHL MHLD MHR MTA MTB MH2T MEN1 MEN2 MIN MJN MKN MGN1 MGN2 MGNO}
-    nmos VSS {RC1 RC2}
     pmos VDD {dummy:M3T M3T M4T dummy:M3T MRT MRSP MRQP MCN2 MT2}
     pmos VDD {dummy:M4B M4B M3B dummy:M4B MRB MH2 MH2D MH2X MTAP MTBP MT2}
     pmos VDD {M10T M10T M10T MSP MSP MEP1 MEP2 MIP MJP MKP MGNT MT2}
     pmos VDD {M10B M10B M10B MSN MSN MT2}
+}
+
+# rows stacked above the capacitors, right of the risers
+set rows_right {
+    nmos VSS {RC1 RC2}
     pmos tail2 {dummy:M5 M5 M6 M5 M6 M5 M6 M5 M6 dummy:M6}
 }
 
@@ -112,7 +116,7 @@ foreach {name type w l nf nets} $devices {
     set dev($name) [list $type $w $l $nf $nets]
     set count($name) 0
 }
-foreach {type well units} $rows {
+foreach {type well units} [concat $rows $rows_right] {
     foreach unit $units {
         if {![string match dummy:* $unit]} {incr count($unit)}
     }
@@ -214,13 +218,12 @@ proc resistor {cell x0 y0 nets} {
 
 # rows and their routing channels
 # Every terminal rises on Metal2 to its net's Metal3 track in the channel
-# above its row. Tracks of nets that leave the row run right to a Metal4
-# riser of their net.
-set x_left 0.0
-set y_row 0.0
-set x_right 0.0
-set channel 0
-foreach {type well units} $rows {
+# above its row. Tracks of nets that leave the row run to a Metal4 riser of
+# their net, rightwards from the rows left of the risers and leftwards from
+# the rows stacked above the capacitors. Returns the right edge and the next
+# row's y.
+proc row {type well units x_left y_row channel side} {
+    global dev fingers finger_w track_y track_x track_side channels_of
     set x [expr {$x_left + 1.5}]
     set y0 [expr {$y_row + 1.6}]
     set top $y0
@@ -245,7 +248,6 @@ foreach {type well units} $rows {
         set x [expr {$x_end + 1.3}]
     }
     set x_end [expr {$x - 0.7}]
-    set x_right [expr {max($x_right, $x_end)}]
 
     # substrate or well tie along the row
     if {$type eq "nmos"} {
@@ -267,6 +269,7 @@ foreach {type well units} $rows {
         set net [lindex $stub 0]
         if {$net ni $nets_here} {lappend nets_here $net}
     }
+    set track_side($channel) $side
     set y_track [expr {$top + 0.4}]
     foreach net $nets_here {
         set track_y($channel,$net) $y_track
@@ -279,10 +282,39 @@ foreach {type well units} $rows {
             lappend xs $xs_stub
         }
         set track_x($channel,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        lappend channels_of($net) $channel
+        if {![info exists channels_of($net)] || $channel ni $channels_of($net)} {
+            lappend channels_of($net) $channel
+        }
         set y_track [expr {$y_track + 0.6}]
     }
-    set y_row [expr {max($y_track + 0.6, $top + 2.5)}]
+    return [list $x_end [expr {max($y_track + 0.6, $top + 2.5)}]]
+}
+
+# nets of a row as its tracks will hold them
+proc row_nets {well units} {
+    global dev
+    set nets [list $well]
+    foreach unit $units {
+        if {[string match dummy:* $unit]} continue
+        lappend nets {*}[lindex $dev($unit) 4]
+    }
+    return [lsort -unique $nets]
+}
+
+set y_row 0.0
+set x_right 0.0
+set channel 0
+foreach {type well units} $rows {
+    lassign [row $type $well $units 0.0 $y_row $channel left] x_end y_row
+    set x_right [expr {max($x_right, $x_end)}]
+    incr channel
+}
+set y_left_top $y_row
+
+# the rows above the capacitors join the riser count before they are drawn
+set first_right $channel
+foreach {type well units} $rows_right {
+    foreach net [row_nets $well $units] {lappend channels_of($net) $channel}
     incr channel
 }
 
@@ -299,24 +331,12 @@ set x_riser [expr {$x_right + 1.5}]
 foreach net $riser_nets {
     set riser_x($net) $x_riser
     set riser_y($net) {}
-    set x_riser [expr {$x_riser + 0.7}]
-}
-
-foreach key [array names track_y] {
-    lassign [split $key ,] channel net
-    lassign $track_x($key) x1 x2
-    set y $track_y($key)
-    if {[info exists riser_x($net)]} {
-        set x2 $riser_x($net)
-        via via3 $x2 [expr {$y + 0.15}]
-        lappend riser_y($net) [expr {$y + 0.15}]
-    }
-    rect m3 [expr {$x1 - 0.15}] $y [expr {$x2 + 0.15}] [expr {$y + 0.3}]
+    set x_riser [expr {$x_riser + 0.6}]
 }
 
 # MIM capacitors right of the risers, plates reached on Metal5 and TopMetal1
 set x_cap [expr {$x_riser + 3.0}]
-set y_cap 2.0
+set y_cap 0.5
 foreach name {CC2 CC1 CNR} {
     lassign $dev($name) type w l nf nets
     set cell sulva_[string tolower $name]
@@ -337,7 +357,42 @@ foreach name {CC2 CC1 CNR} {
     rect m6 [expr {$xv - 1.0}] [expr {$y - 1.0}] [expr {$x_cap + 2.0}] [expr {$y + 1.0}]
     lappend riser_y($top) $y
 
-    set y_cap [expr {$y_cap + $height + 4.0}]
+    set y_cap [expr {$y_cap + $height + 2.0}]
+}
+
+# rows above the capacitors
+set y_row [expr {$y_cap + 0.5}]
+set channel $first_right
+foreach {type well units} $rows_right {
+    lassign [row $type $well $units $x_cap $y_row $channel right] x_end y_row
+    incr channel
+}
+
+# tracks out to the risers
+foreach key [array names track_y] {
+    lassign [split $key ,] channel net
+    lassign $track_x($key) x1 x2
+    set y $track_y($key)
+    if {[info exists riser_x($net)] && $track_side($channel) eq "left"} {
+        set x2 $riser_x($net)
+        via via3 $x2 [expr {$y + 0.15}]
+        lappend riser_y($net) [expr {$y + 0.15}]
+    }
+
+    # The rows above the capacitors share their heights with rows on the
+    # left, whose Metal3 tracks fill the riser bank, so their tracks cross
+    # the bank on Metal5.
+    if {[info exists riser_x($net)] && $track_side($channel) eq "right"} {
+        set x_hop [expr {$x_cap - 1.0}]
+        set x1 $x_hop
+        via via3 $x_hop [expr {$y + 0.15}]
+        rect m4 [expr {$x_hop - 0.65}] $y [expr {$x_hop + 0.15}] [expr {$y + 0.3}]
+        via via4 [expr {$x_hop - 0.5}] [expr {$y + 0.15}]
+        rect m5 [expr {$riser_x($net) - 0.15}] $y [expr {$x_hop - 0.35}] [expr {$y + 0.3}]
+        via via4 $riser_x($net) [expr {$y + 0.15}]
+        lappend riser_y($net) [expr {$y + 0.15}]
+    }
+    rect m3 [expr {$x1 - 0.15}] $y [expr {$x2 + 0.15}] [expr {$y + 0.3}]
 }
 
 # risers and port labels
