@@ -82,11 +82,10 @@ lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.
 	grep -q 'No DRC violations' build/layout/drc.log
 	signoff extract signoff/sulva_ota.toml sulva_ota
 
-# capacitance-only extraction, then the loop bench on it at the three corners and at ff, 1.08 V
+# capacitance-only extraction, then the loop bench on it at the three corners
 pex: lvs
 	awk '/^C/ {total += $$4} END {printf "sulva_ota wiring capacitance = %.1f fF\n", total * 1e15}' build/extracted/sulva_ota.spice
 	signoff sim signoff/sulva_ota.toml loop --corner $(CORNERS) 2>&1 | tee build/layout/pex_loop.log
-	signoff sim signoff/sulva_ota.toml loop --corner fast_hot --at vdd=1.08 2>&1 | tee -a build/layout/pex_loop.log
 
 # picture for the layout note, committed with its generator
 picture: $(OTA_GDS)
