@@ -1,7 +1,7 @@
 sulva_ota layout
 ================
 
-The amplifier core is drawn by layout/sulva_ota.tcl, a Magic script run in batch mode. It paints the MOS devices itself as rows of finger units, takes Rc1, Rc2 (rppd) and Cc1, Cc2 (cap_cmim) from the kit's KLayout PCells, and routes everything on a fixed pattern of tracks. The GDS goes to build/layout/sulva_ota.gds and is never committed. The whole core, with both compensation networks, the hold switches, the output leg switches and the bias gating, measures 145.3 um by 140.3 um (20,387 um2).
+The amplifier core is drawn by layout/sulva_ota.tcl, a Magic script run in batch mode. It paints the MOS devices itself as rows of finger units, takes Rc1, Rc2 (rppd) and Cc1, Cc2, Cnr (cap_cmim) from the kit's KLayout PCells, and routes everything on a fixed pattern of tracks. The GDS goes to build/layout/sulva_ota.gds and is never committed. The drawn core follows the current schematic, with the hold network (stacked hold switches and their dummies, diode ties, the gate-current cancellers MCN1 and MCN2), the four-unit replica with its 2 pF MIM on nrep and its weak reconnection, the local NOR that gates the stage currents, the stacked cascode pass and the stage-2 source switch MS78. It measures 158.5 um by 153.3 um (24,297 um2).
 
 .. image:: sulva_ota_layout.png
    :width: 600
@@ -18,25 +18,33 @@ The schematic carries estimated wire loads (CW1, CW2, CWL, CWR, CWO). A drawn bl
 Floorplan
 ---------
 
-The rows are listed from the bottom of the cell. Each entry of a row in the script is one unit of a device, and the device's fingers are shared out evenly over its units.
+The MOS rows stand in a column on the left, the Metal4 risers in a bank to their right, and the capacitors with two more rows in a column on the far right. The rows are listed from the bottom of the cell. Each entry of a row in the script is one unit of a device, and the device's fingers are shared out evenly over its units.
 
-=== ======================= ==========================================================
-Row Well                    Contents
-=== ======================= ==========================================================
-1   substrate               M1B and M2B (bottom segments of the pair), ABBA ABBA, dummies
-2   substrate               M1T and M2T (top segments of the pair), ABBA ABBA, dummies
-3   substrate               MT1, MT1C, MR, MRC, M7, M8, M11, MH1, MHL, MHR, MGNO, MGP
-4   substrate               Rc1, Rc2
-5   NWell on VDD            M3T and M4T between dummies, MRT, MH2, MGN, one MT2 unit
-6   NWell on VDD            M4B and M3B between dummies, MRB, MGPO, one MT2 unit
-7   NWell on VDD            M10T (3 units of 9 fingers), MSP, one MT2 unit
-8   NWell on VDD            M10B (3 units of 9 fingers), MSN, one MT2 unit
-9   NWell on tail2          M5 and M6 interdigitated, ABABABAB, dummies
-=== ======================= ==========================================================
+====== ======================= ==========================================================================
+Row    Well                    Contents
+====== ======================= ==========================================================================
+L1     substrate               M1B and M2B (bottom segments of the pair), ABBA ABBA, dummies
+L2     substrate               M1T and M2T (top segments of the pair), ABBA ABBA, dummies
+L3     substrate               MT1, MT1C, MR, MRC, MRS, MRQ, M7, M8, MS78, M11, MCN1
+L4     substrate               MH1, MH1D, MHL, MHLD, MHR, MTA, MTB, MH2T, MEN1, MEN2, MIN, MJN, MKN,
+                               MGN1, MGN2, MGNO
+L5     NWell on VDD            M3T and M4T between dummies, MRT, MRSP, MRQP, MCN2, one MT2 unit
+L6     NWell on VDD            M4B and M3B between dummies, MRB, MH2, MH2D, MH2X, MTAP, MTBP, one MT2 unit
+L7     NWell on VDD            M10T (3 units of 9 fingers), MSP, MEP1, MEP2, MIP, MJP, MKP, MGNT,
+                               one MT2 unit
+L8     NWell on VDD            M10B (3 units of 9 fingers), MSN, one MT2 unit
+R1     (MIM)                   Cc2, 55 um square
+R2     (MIM)                   Cc1, 28 um square
+R3     (MIM)                   Cnr, 36 um square
+R4     substrate               Rc1, Rc2
+R5     NWell on tail2          M5 and M6 interdigitated, ABABABAB, dummies
+====== ======================= ==========================================================================
 
-The load is crossed over rows 5 and 6 (M3T under M4B, M4T under M3B), so that each side of the mirror has its centroid at the middle of the pair of rows. Dummies copy their neighbour's geometry and have gate, source and drain tied to the row's well net (VSS, VDD or tail2), so that LVS drops them as shorted devices. Cc2 (55 um square) and Cc1 (28 um square) stand to the right of the rows.
+The pair segments keep their common centroid in each of their two rows. The load is crossed over rows L5 and L6 (M3T under M4B, M4T under M3B), so that each side of the mirror has its centroid at the middle of the pair of rows. Dummies copy their neighbour's geometry and have gate, source and drain tied to the row's well net (VSS, VDD or tail2), so that LVS drops them as shorted devices. The schematic's own dummies (MH1D, MH2X, MHLD) and the cancellers (MCN1, MCN2) are ordinary devices here and are drawn where their nets are.
 
-Each unit has its sources strapped on Metal1 below the diffusion and its drains and gate brought up to a via row above the gate bar. Every terminal then rises on Metal2 to a Metal3 track of its net in the channel above its row. A net that leaves its row, a port or a MIM plate runs along its track to a Metal4 riser right of the rows. The MIM bottom plates (Metal5) are reached on Metal5 and the top plates on TopMetal1 through a TopVia1 beside the riser. Every NMOS row has a p+ substrate tie along its full length, tied to VSS, and every PMOS row an n+ tie to its well net, and the own rule script finds no point of an N+ area more than 9.6 um from a tie.
+Rows R4 and R5 sit above the capacitors because the three MIMs take only 129 um of the column's height, while the left column needs 153 um. With all rows on the left the core came to 28,437 um2 (see the design note on the area of the redrawn core).
+
+Each unit has its sources strapped on Metal1 below the diffusion and its drains and gate brought up to a via row above the gate bar. Every terminal then rises on Metal2 to a Metal3 track of its net in the channel above its row. A net that leaves its row, a port or a MIM plate runs along its track to a Metal4 riser in the bank, rightwards from the left column. The tracks of rows R4 and R5 share their heights with those of rows L7 and L8, so they cross the bank on Metal5 instead and drop onto their risers through a Via4 (see the design note on the Metal3 spacing in the riser bank). The MIM bottom plates (Metal5) are reached on Metal5 and the top plates on TopMetal1 through a TopVia1 beside the riser. Every NMOS row has a p+ substrate tie along its full length, tied to VSS, and every PMOS row an n+ tie to its well net. The own rule script finds no point of an N+ area more than 11.6 um from a tie.
 
 The rppd and cap_cmim cells come from layout/pcells.py, which KLayout runs from inside the Magic script with the sizes of the table. Magic reads them with ``gds readonly true``, so the GDS keeps the kit's layers, including the EXTBlock that Magic's own rppd would lack.
 
@@ -48,15 +56,15 @@ Every port is a label on its Metal4 riser in the top cell.
 ====== =====================================================
 Port   Drawn as
 ====== =====================================================
-VDD    riser, also on the n+ ties of rows 5 to 8
-VSS    riser, also on the p+ ties of rows 1 to 4
+VDD    riser, also on the n+ ties of rows L5 to L8
+VSS    riser, also on the p+ ties of the NMOS rows and the bottom plate of Cnr
 INP    riser, gates of M1T and M1B
 INN    riser, gates of M2T and M2B
 OUT    riser, Cc2 bottom plate and the leg switches
 VBN    riser, gates of MT1 and MR
-VBNC   riser, source of MGN
-VBP    riser, source of MGP
-OUTEN  bare Metal4 pad, because no device of sulva_ota uses it
+VBNC   riser, source of MGN1
+VBP    riser, gate of MT2
+OUTEN  riser, gates of MEP2 and MEN2
 OUTENB riser, gates of MSP and MSN
 REL    riser
 RELB   riser
@@ -78,37 +86,52 @@ rules        tests of the own rule script, then the script on the drawn core
 picture      the picture above
 ============ =====================================================================
 
-The configuration signoff/sulva_ota.toml (kind analog) judges DRC, LVS and extraction, holds the one row drawn_dc_gain on the loop bench with the extracted core, keeps the area below 25,000 um2 as a goal, and lists the layout fault. Its loop bench is layout/loop_drawn.sp, the project's loop bench with the bias block included as a subcircuit from its schematic, because a row whose bench holds an undrawn cell is judged on the schematic only.
+The configuration signoff/sulva_ota.toml (kind analog) judges DRC, LVS and extraction, holds four rows on the loop bench with the extracted core, keeps the area below 25,000 um2 as a goal, and lists the layout fault. The rows are the DC gain (80 dB) and the phase margin (60 degrees) at the three corners, and the DC gain (70 dB) and the phase margin (60 degrees) at ff, 1.08 V, 85 C, the crossing named in the specification. Its loop bench is layout/loop_drawn.sp, the project's loop bench with the bias block included as a subcircuit from its schematic, because a row whose bench holds an undrawn cell is judged on the schematic only.
 
 Results
 -------
 
-The figures below come from ``make layout lvs pex rules`` and ``signoff run signoff/sulva_ota.toml`` on the current table.
+The figures below come from ``make layout lvs pex rules`` and ``signoff run signoff/sulva_ota.toml`` (SIGNOFF PASS) on the current table.
 
 ======================================= ==============================
 Check                                   Result
 ======================================= ==============================
 KLayout DRC, kit deck                   0 errors (density and antenna rules not run)
-LVS, netgen                             match, 48 devices and 37 nets after merging
-Area                                    20,387 um2 (145.3 um x 140.3 um)
-Wiring capacitance, extracted           1,142.6 fF (capacitance only)
-LU.b, own script                        0 violations, largest distance 9.6 um
+LVS, netgen                             match, 63 devices and 12 ports
+Area                                    24,297 um2 (158.5 um x 153.3 um)
+Wiring capacitance, extracted           1,811.9 fF (capacitance only)
+LU.b, own script                        0 violations, largest distance 11.6 um
 Wide-metal spacing, own script          0 violations
 Layout fault                            caught by LVS
 ======================================= ==============================
 
-The loop bench (unity-gain follower into 102 pF) was run with ``signoff sim signoff/sulva_ota.toml loop`` on the extracted core and, with ``--schematic``, on the schematic without its wire loads.
+The loop bench (unity-gain follower into 102 pF) was run with ``signoff sim signoff/sulva_ota.toml loop`` on the extracted core and, with ``--schematic``, on the schematic without its wire loads. The crossing was run with ``--corner fast_hot --at vdd=1.08``. The schematic figures agree within 0.1 dB and 0.1 degrees with those of the amplifier's design note, which were taken with the estimated wire loads.
 
-========== ================= ================= ====================
-Corner     DC gain (dB)      fu (MHz)          Phase margin (deg)
-           extr. / schem.    extr. / schem.    extr. / schem.
-========== ================= ================= ====================
-typical    90.6 / 90.6       4.07 / 3.87       73.9 / 73.9
-slow_cold  93.0 / 93.0       2.98 / 2.91       80.6 / 79.1
-fast_hot   85.7 / 85.5       5.39 / 5.02       62.5 / 65.3
-========== ================= ================= ====================
+================ ================= ================= ====================
+Corner           DC gain (dB)      fu (MHz)          Phase margin (deg)
+                 extr. / schem.    extr. / schem.    extr. / schem.
+================ ================= ================= ====================
+typical          96.0 / 95.9       3.09 / 3.07       78.1 / 76.7
+slow_cold        100.4 / 100.3     2.41 / 2.41       82.0 / 80.8
+fast_hot         89.7 / 89.3       4.03 / 3.96       71.3 / 69.6
+ff, 1.08 V, 85 C 74.3 / 74.2       3.58 / 3.52       68.7 / 68.5
+================ ================= ================= ====================
 
-Extraction costs 2.8 degrees at fast_hot, which leaves the specification's 60 degrees met but the architecture's 65-degree target missed (see the design note on the fast_hot phase margin).
+Unlike the first cut, the extraction costs no phase margin. It adds 0.2 to 1.7 degrees at every corner, and fu rises by up to 2%. We have not separated which of the added capacitances does this.
+
+The extraction puts far more capacitance on the sensitive nodes than the schematic's estimates. The table gives the total capacitance of each node to all other nets in build/extracted/sulva_ota.spice, and the largest parts of it.
+
+====== ========== ========== ======================================================
+Node   Estimate   Extracted  Largest couplings (fF)
+====== ========== ========== ======================================================
+n1     5 fF       211.3 fF   VDD 49.3, m10 22.8, REL 20.0, n2 19.8, tail2 19.6
+fbr    3 fF       119.6 fF   tail1 23.5, d1 19.9, INP 12.7, INN 11.4, fbl 11.4
+fbl    3 fF       101.6 fF   g1 21.3, INN 13.9, tail1 12.8, VSS 12.3, c1b 12.1
+OUT    10 fF      93.8 fF    VSS 34.8, x10 10.0, OUTENB 9.4, x11 9.0, OUTEN 8.3
+n2     5 fF       88.6 fF    n1 19.8, h2 12.0, RELB 9.4, nrd 8.2, VBP 7.9
+====== ========== ========== ======================================================
+
+Much of it sits between the terminals of the many-finger devices and on the long risers that each of these nets needs. The 20 fF from REL to n1 and the 9 fF from RELB to n2 add to the charge that the hold switches put on the held nodes when they open, which the macro bench on the schematic does not see. The macro bench has not been run on the extracted core.
 
 Own rule script
 ---------------
@@ -134,9 +157,9 @@ tests/run_rules.py writes a small GDS for each case in tests/cases/rules, runs t
 Layout fault
 ------------
 
-tests/faults/ota_dropped_drain_contact.patch leaves out the drain contact of the first M1T finger, so its drain diffusion is no longer connected to d1. DRC stays clean, and LVS fails with one more net in the layout than in the schematic.
+tests/faults/ota_dropped_drain_contact.patch leaves out the drain contact of the first M1T finger, so its drain diffusion is no longer connected to d1. DRC stays clean, and LVS fails with 46 nets in the layout against 45 in the schematic.
 
 Not done
 --------
 
-Resistance is not extracted, and antenna and density rules are not run. The stage-1 pair has no guard ring beyond its tie rails, and the floorplan has not been compacted. The bias block is not drawn, so the loop bench takes it from its schematic.
+Resistance is not extracted, and antenna and density rules are not run. The stage-1 pair has no guard ring beyond its tie rails. The bias block is not drawn, so the loop bench takes it from its schematic. The macro, doublet and offset benches have not been run on the extracted core.
