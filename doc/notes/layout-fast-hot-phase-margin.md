@@ -6,4 +6,4 @@ The extracted wiring adds about 150 fF on n1 and 50 fF on n2 (the estimates were
 
 This is not fixed yet. A tighter floorplan would trim the tracks, but since most of the capacitance sits inside the devices, we expect the margin to have to come from the amplifier sizing; neither was tried. The loop bench on the extracted core (`make pex`) is the check to rerun after a resize.
 
-With the redesigned amplifier (pair at w 64u with 0.13u bottom segments, hold network and replica reworked) and its redrawn core, the extraction no longer costs phase margin: the loop bench gives 71.3 degrees at fast_hot on the extracted core against 69.6 degrees on the schematic, and 68.7 against 68.5 degrees at ff, 1.08 V, 85 C (`make pex`, and `signoff sim signoff/sulva_ota.toml loop --corner fast_hot --at vdd=1.08` with and without `--schematic`). The node capacitances are larger than in the first cut (211 fF on n1, 120 fF on fbr), so the change comes from the redesign and not from a lighter layout.
+With the redesigned amplifier (pair at w 64u with 0.13u bottom segments, hold network and replica reworked) and its redrawn core, the extraction no longer costs phase margin: the loop bench gives 71.3 degrees at fast_hot on the extracted core against 69.6 degrees on the schematic, and 68.7 against 68.5 degrees at ff, 1.08 V, 85 C (`make pex`, and `signoff sim signoff/sulva_ota.toml loop --corner fast_hot --at vdd=1.08` with and without `--schematic`). The node capacitances are larger than in the first cut (211 fF on n1, 120 fF on fbr), so the better margin is not owed to a lighter layout.
