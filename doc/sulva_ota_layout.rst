@@ -81,7 +81,8 @@ lvs          the kit's KLayout DRC deck on one thread without density rules, the
              ``signoff extract signoff/sulva_ota.toml sulva_ota`` (netgen match,
              build/extracted/sulva_ota.spice)
 pex          lvs, the summed wiring capacitance of the extraction, and the loop
-             bench on the extracted core at the three corners
+             bench on the extracted core at the three corners, each also at
+             1.08 V because two rows ask for that supply
 rules        tests of the own rule script, then the script on the drawn core
 picture      the picture above
 ============ =====================================================================
