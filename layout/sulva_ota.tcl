@@ -8,40 +8,67 @@
 set devices {
     MT1   nmos  6    2     6   {tm1 VBN VSS}
     MT1C  nmos  12   0.5   6   {tail1 cas tm1}
-    M1T   nmos  48   0.25  4   {d1 INP fbr}
-    M1B   nmos  48   0.2   4   {fbr INP tail1}
-    M2T   nmos  48   0.25  4   {g1 INN fbl}
-    M2B   nmos  48   0.2   4   {fbl INN tail1}
+    M1T   nmos  64   0.25  4   {d1 INP fbr}
+    M1B   nmos  64   0.13  4   {fbr INP tail1}
+    M2T   nmos  64   0.25  4   {g1 INN fbl}
+    M2B   nmos  64   0.13  4   {fbl INN tail1}
     M3T   pmos  3    0.5   1   {ml g1 VDD}
     M3B   pmos  3    0.5   1   {g1 g1 ml}
     M4T   pmos  3    0.5   1   {mr g1 VDD}
     M4B   pmos  3    0.5   1   {d1 g1 mr}
-    MR    nmos  1    2     1   {trep VBN VSS}
-    MRC   nmos  2    0.5   1   {nrep cas trep}
-    MRT   pmos  1    0.5   1   {mrep nrep VDD}
-    MRB   pmos  1    0.5   1   {nrep nrep mrep}
-    MT2   pmos  80   2     40  {tail2 pgate VDD}
+    MR    nmos  4    2     4   {trep VBN VSS}
+    MRC   nmos  8    0.5   4   {nrd cas trep}
+    MRT   pmos  4    0.5   4   {mrep nrd VDD}
+    MRB   pmos  4    0.5   4   {nrd nrd mrep}
+    MRS   nmos  0.3  2     1   {nrep REL nrd}
+    MRSP  pmos  0.3  2     1   {nrep RELB nrd}
+    MRQ   nmos  2    0.5   1   {nrep RELB n1}
+    MRQP  pmos  2    0.5   1   {nrep REL n1}
+    MT2   pmos  80   2     40  {tail2 VBP VDD}
     M5    pmos  80   1     8   {g2 n1 tail2}
     M6    pmos  80   1     8   {d2 nrep tail2}
-    M7    nmos  1    2     1   {g2 g2 VSS}
-    M8    nmos  1    2     1   {d2 g2 VSS}
+    M7    nmos  1    2     1   {g2 g2 s78}
+    M8    nmos  1    2     1   {d2 g2 s78}
+    MS78  nmos  4    0.13  1   {s78 runl VSS}
     M10T  pmos  162  0.5   27  {m10 n1 VDD}
     M10B  pmos  162  0.5   27  {x10 n1 m10}
     M11   nmos  2    0.3   1   {x11 n2 VSS}
     MSP   pmos  24   0.13  4   {OUT OUTENB x10}
     MSN   pmos  20   0.2   4   {x11 OUTENB OUT}
     MH1   nmos  4    0.5   1   {n1 REL d1}
-    MH2   pmos  2    0.5   1   {n2 RELB d2}
+    MH1D  nmos  2    0.5   1   {n1 RELB n1}
+    MH2   pmos  4    0.13  1   {n2 RELB h2}
+    MH2D  pmos  4    0.13  1   {h2 RELB d2}
+    MH2T  nmos  0.3  0.13  1   {h2 RELB VSS}
+    MH2X  pmos  3.5  0.13  1   {n2 REL n2}
+    MCN2  pmos  2.5  2     1   {VDD n2 VDD}
+    MCN1  nmos  1.4  1.4   1   {VSS n1 VSS}
     MHL   nmos  4    0.3   1   {fbl REL c1b}
+    MHLD  nmos  2    0.3   1   {c1b RELB c1b}
     MHR   nmos  10   0.3   2   {fbr REL c2b}
-    MGN   pmos  2    0.5   1   {cas RELB VBNC}
-    MGNO  nmos  1    0.13  1   {cas RELB VSS}
-    MGP   nmos  2    0.5   1   {pgate REL VBP}
-    MGPO  pmos  1    0.13  1   {pgate REL VDD}
+    MTA   nmos  1    0.5   1   {d1 RELB g1}
+    MTAP  pmos  1    0.5   1   {d1 REL g1}
+    MTB   nmos  1    0.5   1   {d2 RELB g2}
+    MTBP  pmos  1    0.5   1   {d2 REL g2}
+    MEP1  pmos  0.5  0.13  1   {ep REL VDD}
+    MEP2  pmos  0.5  0.13  1   {runa OUTEN ep}
+    MEN1  nmos  0.3  0.13  1   {runa REL VSS}
+    MEN2  nmos  0.3  0.13  1   {runa OUTEN VSS}
+    MIP   pmos  1    0.13  1   {run runa VDD}
+    MIN   nmos  0.5  0.13  1   {run runa VSS}
+    MJP   pmos  2    0.13  1   {runb run VDD}
+    MJN   nmos  1    0.13  1   {runb run VSS}
+    MKP   pmos  0.5  0.13  1   {runl runb VDD}
+    MKN   nmos  0.3  0.13  1   {runl runb VSS}
+    MGN1  nmos  2    0.13  1   {gmid run VBNC}
+    MGN2  nmos  2    0.13  1   {cas run gmid}
+    MGNT  pmos  0.3  0.13  1   {gmid run VDD}
+    MGNO  nmos  1    0.13  1   {cas runb VSS}
     RC1   rppd  0.5  33    1   {c1a c1b}
     RC2   rppd  2    0.5   1   {c2a c2b}
     CC1   cmim  28   28    1   {n2 c1a}
     CC2   cmim  55   55    1   {c2a OUT}
+    CNR   cmim  36   36    1   {nrep VSS}
 }
 
 set ports {VDD VSS INP INN OUT VBN VBNC VBP OUTEN OUTENB REL RELB}
@@ -54,12 +81,17 @@ set ports {VDD VSS INP INN OUT VBN VBNC VBP OUTEN OUTENB REL RELB}
 set rows {
     nmos VSS {dummy:M1B M1B M2B M2B M1B M1B M2B M2B M1B dummy:M1B}
     nmos VSS {dummy:M1T M1T M2T M2T M1T M1T M2T M2T M1T dummy:M1T}
-    nmos VSS {MT1 MT1C MR MRC M7 M8 M11 MH1 MHL MHR MGNO MGP}
-    nmos VSS {RC1 RC2}
-    pmos VDD {dummy:M3T M3T M4T dummy:M3T MRT MH2 MGN MT2}
-    pmos VDD {dummy:M4B M4B M3B dummy:M4B MRB MGPO MT2}
-    pmos VDD {M10T M10T M10T MSP MSP MT2}
+    nmos VSS {MT1 MT1C MR MRC MRS MRQ M7 M8 MS78 M11 MCN1}
+    nmos VSS {MH1 MH1D MHL MHLD MHR MTA MTB MH2T MEN1 MEN2 MIN MJN MKN MGN1 MGN2 MGNO}
+    pmos VDD {dummy:M3T M3T M4T dummy:M3T MRT MRSP MRQP MCN2 MT2}
+    pmos VDD {dummy:M4B M4B M3B dummy:M4B MRB MH2 MH2D MH2X MTAP MTBP MT2}
+    pmos VDD {M10T M10T M10T MSP MSP MEP1 MEP2 MIP MJP MKP MGNT MT2}
     pmos VDD {M10B M10B M10B MSN MSN MT2}
+}
+
+# rows stacked above the capacitors, right of the risers
+set rows_right {
+    nmos VSS {RC1 RC2}
     pmos tail2 {dummy:M5 M5 M6 M5 M6 M5 M6 M5 M6 dummy:M6}
 }
 
@@ -84,7 +116,7 @@ foreach {name type w l nf nets} $devices {
     set dev($name) [list $type $w $l $nf $nets]
     set count($name) 0
 }
-foreach {type well units} $rows {
+foreach {type well units} [concat $rows $rows_right] {
     foreach unit $units {
         if {![string match dummy:* $unit]} {incr count($unit)}
     }
@@ -186,13 +218,12 @@ proc resistor {cell x0 y0 nets} {
 
 # rows and their routing channels
 # Every terminal rises on Metal2 to its net's Metal3 track in the channel
-# above its row. Tracks of nets that leave the row run right to a Metal4
-# riser of their net.
-set x_left 0.0
-set y_row 0.0
-set x_right 0.0
-set channel 0
-foreach {type well units} $rows {
+# above its row. Tracks of nets that leave the row run to a Metal4 riser of
+# their net, rightwards from the rows left of the risers and leftwards from
+# the rows stacked above the capacitors. Returns the right edge and the next
+# row's y.
+proc row {type well units x_left y_row channel side} {
+    global dev fingers finger_w track_y track_x track_side channels_of
     set x [expr {$x_left + 1.5}]
     set y0 [expr {$y_row + 1.6}]
     set top $y0
@@ -217,7 +248,6 @@ foreach {type well units} $rows {
         set x [expr {$x_end + 1.3}]
     }
     set x_end [expr {$x - 0.7}]
-    set x_right [expr {max($x_right, $x_end)}]
 
     # substrate or well tie along the row
     if {$type eq "nmos"} {
@@ -239,6 +269,7 @@ foreach {type well units} $rows {
         set net [lindex $stub 0]
         if {$net ni $nets_here} {lappend nets_here $net}
     }
+    set track_side($channel) $side
     set y_track [expr {$top + 0.4}]
     foreach net $nets_here {
         set track_y($channel,$net) $y_track
@@ -251,10 +282,39 @@ foreach {type well units} $rows {
             lappend xs $xs_stub
         }
         set track_x($channel,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        lappend channels_of($net) $channel
+        if {![info exists channels_of($net)] || $channel ni $channels_of($net)} {
+            lappend channels_of($net) $channel
+        }
         set y_track [expr {$y_track + 0.6}]
     }
-    set y_row [expr {max($y_track + 0.6, $top + 2.5)}]
+    return [list $x_end [expr {max($y_track + 0.6, $top + 2.5)}]]
+}
+
+# nets of a row as its tracks will hold them
+proc row_nets {well units} {
+    global dev
+    set nets [list $well]
+    foreach unit $units {
+        if {[string match dummy:* $unit]} continue
+        lappend nets {*}[lindex $dev($unit) 4]
+    }
+    return [lsort -unique $nets]
+}
+
+set y_row 0.0
+set x_right 0.0
+set channel 0
+foreach {type well units} $rows {
+    lassign [row $type $well $units 0.0 $y_row $channel left] x_end y_row
+    set x_right [expr {max($x_right, $x_end)}]
+    incr channel
+}
+set y_left_top $y_row
+
+# the rows above the capacitors join the riser count before they are drawn
+set first_right $channel
+foreach {type well units} $rows_right {
+    foreach net [row_nets $well $units] {lappend channels_of($net) $channel}
     incr channel
 }
 
@@ -271,25 +331,13 @@ set x_riser [expr {$x_right + 1.5}]
 foreach net $riser_nets {
     set riser_x($net) $x_riser
     set riser_y($net) {}
-    set x_riser [expr {$x_riser + 0.7}]
-}
-
-foreach key [array names track_y] {
-    lassign [split $key ,] channel net
-    lassign $track_x($key) x1 x2
-    set y $track_y($key)
-    if {[info exists riser_x($net)]} {
-        set x2 $riser_x($net)
-        via via3 $x2 [expr {$y + 0.15}]
-        lappend riser_y($net) [expr {$y + 0.15}]
-    }
-    rect m3 [expr {$x1 - 0.15}] $y [expr {$x2 + 0.15}] [expr {$y + 0.3}]
+    set x_riser [expr {$x_riser + 0.6}]
 }
 
 # MIM capacitors right of the risers, plates reached on Metal5 and TopMetal1
 set x_cap [expr {$x_riser + 3.0}]
-set y_cap 2.0
-foreach name {CC2 CC1} {
+set y_cap 0.5
+foreach name {CC2 CC1 CNR} {
     lassign $dev($name) type w l nf nets
     set cell sulva_[string tolower $name]
     getcell $cell child 0 0 parent [g $x_cap]um [g $y_cap]um
@@ -309,7 +357,42 @@ foreach name {CC2 CC1} {
     rect m6 [expr {$xv - 1.0}] [expr {$y - 1.0}] [expr {$x_cap + 2.0}] [expr {$y + 1.0}]
     lappend riser_y($top) $y
 
-    set y_cap [expr {$y_cap + $height + 4.0}]
+    set y_cap [expr {$y_cap + $height + 2.0}]
+}
+
+# rows above the capacitors
+set y_row [expr {$y_cap + 0.5}]
+set channel $first_right
+foreach {type well units} $rows_right {
+    lassign [row $type $well $units $x_cap $y_row $channel right] x_end y_row
+    incr channel
+}
+
+# tracks out to the risers
+foreach key [array names track_y] {
+    lassign [split $key ,] channel net
+    lassign $track_x($key) x1 x2
+    set y $track_y($key)
+    if {[info exists riser_x($net)] && $track_side($channel) eq "left"} {
+        set x2 $riser_x($net)
+        via via3 $x2 [expr {$y + 0.15}]
+        lappend riser_y($net) [expr {$y + 0.15}]
+    }
+
+    # The rows above the capacitors share their heights with rows on the
+    # left, whose Metal3 tracks fill the riser bank, so their tracks cross
+    # the bank on Metal5.
+    if {[info exists riser_x($net)] && $track_side($channel) eq "right"} {
+        set x_hop [expr {$x_cap - 1.0}]
+        set x1 $x_hop
+        via via3 $x_hop [expr {$y + 0.15}]
+        rect m4 [expr {$x_hop - 0.65}] $y [expr {$x_hop + 0.15}] [expr {$y + 0.3}]
+        via via4 [expr {$x_hop - 0.5}] [expr {$y + 0.15}]
+        rect m5 [expr {$riser_x($net) - 0.15}] $y [expr {$x_hop - 0.35}] [expr {$y + 0.3}]
+        via via4 $riser_x($net) [expr {$y + 0.15}]
+        lappend riser_y($net) [expr {$y + 0.15}]
+    }
+    rect m3 [expr {$x1 - 0.15}] $y [expr {$x2 + 0.15}] [expr {$y + 0.3}]
 }
 
 # risers and port labels
@@ -327,13 +410,6 @@ foreach net $riser_nets {
         port make
     }
 }
-
-# OUTEN has no device in sulva_ota, so its pin is a bare Metal4 pad
-set x [expr {$x_riser + 0.3}]
-rect m4 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 1.0
-box [g [expr {$x - 0.15}]]um 0.4um [g [expr {$x + 0.15}]]um 1.0um
-label OUTEN c metal4
-port make
 
 select top cell
 puts "sulva_ota: [box values] um"
