@@ -118,16 +118,19 @@ mc: build
 	    macro.ready_margin_cold_ns macro.excursion_warm_mv macro.kick_ns loop.dc_gain_db loop.phase_margin_deg; \
 	  } 2>&1 | tee runs/mc.log
 
-# own tests: measures and sequencer
-test: build
+# own tests: measures, the own layout rules and the sequencer
+test: build rules
 	tclsh tests/run_measure.tcl
 	tclsh tests/run_samples.tcl
+	tclsh tests/run_headroom.tcl
 	tclsh tests/seq/run.tcl rtl gate
 
 check: test signoff
 
+# the whole sign-off: every bench at every corner, then the drawn core
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/sulva_ota.toml
 
 clean:
 	rm -rf build
