@@ -82,3 +82,98 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - high
      - The standby bench wakes the macro, lets it settle, asserts PD and averages the supply current over 1 us once the entry transient is over, with the nodes still held.
      - standby bench, pd_current_ua at fast_hot
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit (every block as transistors, the RTL sequencer in d_cosim) was then run at its three corners, at the crossings and in mismatch, and its waveforms were read node by node at slow_cold. The findings below were measured on that circuit, except C12 to C16, which came from a further reading of the revised plan by hand arithmetic. The covering runs are named as they stand in this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The warm wake is a large-signal event. Three switching events move n1 and n2 by 30 to 200 mV, LINE rings for 1.5 us, and the warm wake takes 2.00 us at slow_cold and 2.25 us at ss, 1.32 V, -20 C.
+     - high
+     - The stage currents restart one cycle before the holds close, with d1, d2 and nrep tied to their mirror levels, the cascode pass is NMOS, stage 2 is switched at its mirror source, and the hold switches have dummies (design note of sulva_ota, section on the hold network).
+     - macro bench, wake_us at every corner and wake_slow_high_supply; wake_excursion and n1_at_out_en rows, with the event figures of the warm wake. The excursion is still above 5 mV (pending).
+   * - C2
+     - READY from a fixed count rises before LINE is valid, 1.44 us early on the cold wake at slow_cold.
+     - high
+     - READY comes from the settle detector sulva_settle after at least AMP_MIN cycles in the amp step, with the flag high for the last 16 and no time-out.
+     - macro and macro_pdlow benches, ready_margin at every corner and ready_margin_slow_high_supply; sequencer Icarus test of a wake that never settles
+   * - C3
+     - READY ignores bias_ok after the bias step.
+     - high
+     - READY is gated by the synchronised bias_ok in the final step, the clock runs while awake, and a loss for 2 samples sends the sequence back to its bias step.
+     - sequencer Icarus test that drops bias_ok during READY
+   * - C4
+     - The phase margin is 48.1 degrees and the gain 70.7 dB at ff, 1.08 V, 85 C, where the stage-1 pair leaves saturation.
+     - high
+     - The pair's bottom segments are shorter (0.13 um) and the pair wider (64 um), which raised the margin there.
+     - loop bench rows phase_margin_fast_low_supply, dc_gain_fast_low_supply and dc_gain_slow_hot, on the extracted core
+   * - C5
+     - The cascode-gate pass switch is too slow at ss, 1.32 V, -20 C, so start-up takes 2.23 us.
+     - high
+     - The pass is a stacked NMOS with its middle node tied off in power-down.
+     - startup bench, bias_startup_slow_high_supply; macro bench, wake_slow_high_supply
+   * - C6
+     - Rc2 was chosen by a sweep, not by the rule.
+     - medium
+     - Still open. Rc1 and Rc2 are the first cut's values. The rule-sized resistors were tried once and lost phase margin at ff, 1.08 V (design note of sulva_ota and its failure notes).
+     - doublet bench, doublet_cc1 and doublet_cc2 rows
+   * - C7
+     - The stage-2 tail is in triode at every corner.
+     - medium
+     - Still open. Two sizings were tried and are recorded in the failure notes of sulva_ota.
+     - headroom bench, headroom row (pending)
+   * - C8
+     - The sequencer's flops leak 0.49 uA at fast_hot against a 0.3 uA share.
+     - medium
+     - The flops sit behind a PMOS header driven by PD, with the clock stop gate always on.
+     - seqleak bench, sequencer_leakage row; standby bench, pd_current
+   * - C9
+     - A PD runt can reset part of the sequencer.
+     - medium
+     - Open. The PD latch and its pulse-width sweep come with the rest of the sequencer.
+     - not yet covered
+   * - C10
+     - The sequencer tests cannot see unknowns.
+     - medium
+     - Open. Seeded random starts and an unknown monitor come with the rest of the sequencer.
+     - not yet covered
+   * - C11
+     - The standby bench takes about 800 CPU seconds a corner.
+     - medium
+     - Shorter run, only the needed nodes saved.
+     - CPU time of each bench, printed by CI
+   * - C12
+     - The Cc2 doublet cannot reach its target by Rc2 alone, because the mid-node impedance is 0.72/gm1.
+     - high
+     - The pair's bottom segments are shorter than the top ones, so f rises to about 0.9 and r_m falls. The printed bound is 1.13 to 1.17 against 1.15.
+     - doublet bench, bound, r_m and f at every corner; doublet rows
+   * - C13
+     - An excursion row measured from final fails on droop alone.
+     - high
+     - The excursion counts only how far LINE leaves the band between its value at PD fall and final, and n1 at out_en is a row of its own.
+     - known-answer tests of the wake and event measures (tests/cases); wake_excursion and n1_at_out_en rows
+   * - C14
+     - An OR of PD with its delayed copy does not stretch a runt.
+     - high
+     - Open. The PD latch and the state codes come with the rest of the sequencer.
+     - not yet covered
+   * - C15
+     - A small-signal wake never leaves the settle window, so the flag alone would raise READY early.
+     - high
+     - READY waits at least AMP_MIN cycles in the amp step, set from the slowest measured warm wake plus 30%, and the flag high for the last 16.
+     - macro bench ready_margin at every corner; sequencer design note for the runs that set AMP_MIN
+   * - C16
+     - Turning the detector off at READY kicks TAP.
+     - medium
+     - The detector stays on from the leg step until PD, and its flag is ignored after READY.
+     - settle bench, TAP and LINE steps at the enable edges; macro bench kicks_met
