@@ -47,9 +47,9 @@ proc functional_cells {kit_dir output} {
 }
 
 # register load of the gate netlist
-# Each flop's D net is forced to its bit and both clock nets get two
+# Each flop's D net is forced to its bit and the clock net gets two
 # forced edges, during the low phase of CLK. The second edge is needed
-# because the step register is still held by the reset synchroniser at the
+# because the registers are still held by the reset synchroniser at the
 # first one.
 proc gate_load {netlist output} {
     set text [read_text $netlist]
@@ -62,9 +62,11 @@ proc gate_load {netlist output} {
             error "cannot read D and Q of a flop in $netlist"
         }
         set scalars {reset_meta reset_value[0] reset_release reset_value[1]
-                     bias_meta bias_value[0] bias_ready bias_value[1]}
-        if {[regexp {^\\?(phase|count)\[(\d+)\] $} $q_net -> register bit]} {
-            set value "${register}_value\[$bit\]"
+                     bias_meta bias_value[0] bias_ready bias_value[1]
+                     settle_meta settle_value[0] settle_ready settle_value[1]
+                     settle_on on_value}
+        if {[regexp {^\\?(phase|count|settle_run)\[(\d+)\] $} $q_net -> register bit]} {
+            set value "[dict get {phase phase count count settle_run run} $register]_value\[$bit\]"
         } elseif {[dict exists $scalars $q_net]} {
             set value [dict get $scalars $q_net]
         } else {
@@ -74,10 +76,10 @@ proc gate_load {netlist output} {
         lappend releases "        release dut.$d_net;"
         incr count
     }
-    if {$count != 14} {
-        error "expected 14 flops in $netlist, found $count"
+    if {$count != 22} {
+        error "expected 22 flops in $netlist, found $count"
     }
-    set clocks {dut.clock_run dut.clock_gated}
+    set clocks {dut.clock_run}
     set body [join $forces \n]\n
     foreach level {0 1 0 1 0} {
         foreach clock $clocks {

@@ -8,7 +8,9 @@ module tb_sulva_seq;
     localparam integer RISE_REL_BIAS = 7;
     localparam integer RISE_OUT_EN   = 11;
     localparam integer RISE_REL_AMP  = 12;
-    localparam integer RISE_READY    = 87;
+    localparam integer AMP_MIN       = 118;
+    localparam integer RISE_READY    = RISE_REL_AMP + AMP_MIN;
+    localparam integer SETTLE_RUN    = 16;
     localparam integer HALF_PERIOD   = 10;
 
     int seeds [8] = '{11, 23, 37, 41, 53, 67, 79, 97};
@@ -17,16 +19,20 @@ module tb_sulva_seq;
     logic pd = 1'bx;
     logic por_n = 1'bx;
     logic bias_ok = 1'b0;
-    wire en_bias, rel_bias, out_en, rel_amp, ready;
+    logic settled = 1'b1;
+    wire en_bias, rel_bias, out_en, en_settle, rel_amp, ready;
+    wire [5:0] outputs = {en_bias, rel_bias, out_en, en_settle, rel_amp, ready};
 
     sulva_seq dut (
         .CLK     (clk),
         .PD      (pd),
         .POR_N   (por_n),
         .BIAS_OK (bias_ok),
+        .SETTLED (settled),
         .EN_BIAS (en_bias),
         .REL_BIAS(rel_bias),
         .OUT_EN  (out_en),
+        .EN_SETTLE(en_settle),
         .REL_AMP (rel_amp),
         .READY   (ready)
     );
@@ -40,9 +46,7 @@ module tb_sulva_seq;
 
     // internal clock activity
     integer run_edges = 0;
-    integer gated_edges = 0;
     always @(posedge dut.clock_run) run_edges = run_edges + 1;
-    always @(posedge dut.clock_gated) gated_edges = gated_edges + 1;
 
     task automatic error(input string message);
         errors = errors + 1;
@@ -68,11 +72,12 @@ module tb_sulva_seq;
     logic checking = 1'b0;
     always @(negedge clk) begin
         if (checking) begin
-            if ((^{en_bias, rel_bias, out_en, rel_amp, ready}) === 1'bx)
-                error($sformatf("unknown output %b", {en_bias, rel_bias, out_en, rel_amp, ready}));
-            else if (!(ready <= rel_amp && rel_amp <= out_en && out_en <= rel_bias && rel_bias <= en_bias))
-                error($sformatf("outputs out of order %b", {en_bias, rel_bias, out_en, rel_amp, ready}));
-            if ((pd || !por_n) && {en_bias, rel_bias, out_en, rel_amp, ready} !== 5'b00000)
+            if ((^outputs) === 1'bx)
+                error($sformatf("unknown output %b", outputs));
+            else if (!(ready <= rel_amp && rel_amp <= out_en && out_en <= rel_bias && rel_bias <= en_bias
+                       && rel_amp <= en_settle && en_settle <= en_bias))
+                error($sformatf("outputs out of order %b", outputs));
+            if ((pd || !por_n) && outputs !== 6'b000000)
                 error("output high in reset");
         end
     end
@@ -96,22 +101,23 @@ module tb_sulva_seq;
         cycles(count);
         if (run_edges != edges_before)
             error($sformatf("clock ran %0d edges in power-down", run_edges - edges_before));
-        if ({en_bias, rel_bias, out_en, rel_amp, ready} !== 5'b00000)
+        if (outputs !== 6'b000000)
             error("outputs not low in power-down");
     endtask
 
     // rise of each output, in CLK rising edges after the call
-    integer rise [0:4];
+    // order: EN_BIAS, REL_BIAS, OUT_EN, REL_AMP, READY, EN_SETTLE
+    integer rise [0:5];
     task automatic measure(input integer limit);
         integer n;
-        logic [4:0] outputs;
-        for (int i = 0; i < 5; i++) rise[i] = -1;
+        logic [5:0] sample;
+        for (int i = 0; i < 6; i++) rise[i] = -1;
         for (n = 1; n <= limit; n++) begin
             @(negedge clk);
-            outputs = {en_bias, rel_bias, out_en, rel_amp, ready};
-            for (int i = 0; i < 5; i++) begin
-                if (outputs[4 - i] === 1'b1 && rise[i] < 0) rise[i] = n;
-                if (outputs[4 - i] !== 1'b1 && rise[i] >= 0)
+            sample = {en_bias, rel_bias, out_en, rel_amp, ready, en_settle};
+            for (int i = 0; i < 6; i++) begin
+                if (sample[5 - i] === 1'b1 && rise[i] < 0) rise[i] = n;
+                if (sample[5 - i] !== 1'b1 && rise[i] >= 0)
                     error($sformatf("output %0d fell at cycle %0d", i, n));
             end
         end
@@ -130,16 +136,19 @@ module tb_sulva_seq;
             error($sformatf("leg step lasted %0d cycles", rise[3] - rise[2]));
         if (rise[3] < 0 || rise[4] - rise[3] != RISE_READY - RISE_REL_AMP)
             error($sformatf("amp step lasted %0d cycles", rise[4] - rise[3]));
+        if (rise[5] != rise[2])
+            error($sformatf("EN_SETTLE rose at cycle %0d, OUT_EN at %0d", rise[5], rise[2]));
     endtask
 
+    // The clock must keep running in READY, because READY watches BIAS_OK.
     task automatic expect_ready_held(input integer count);
         integer edges_before;
-        edges_before = gated_edges;
+        edges_before = run_edges;
         cycles(count);
-        if ({en_bias, rel_bias, out_en, rel_amp, ready} !== 5'b11111)
-            error($sformatf("final outputs %b", {en_bias, rel_bias, out_en, rel_amp, ready}));
-        if (gated_edges != edges_before)
-            error($sformatf("state clock ran %0d edges in READY", gated_edges - edges_before));
+        if (outputs !== 6'b111111)
+            error($sformatf("final outputs %b", outputs));
+        if (run_edges - edges_before != count)
+            error($sformatf("clock ran %0d edges in %0d cycles of READY", run_edges - edges_before, count));
     endtask
 
     task automatic clean_wake;
@@ -149,61 +158,96 @@ module tb_sulva_seq;
         expect_steps(RISE_EN_BIAS, 1'b1);
     endtask
 
+    // wake into the amp step and stay for the given number of cycles
+    task automatic clean_wake_unsettled(input integer count);
+        wait_low_phase();
+        pd = 1'b0;
+        cycles(RISE_REL_AMP + count);
+        if (rel_amp !== 1'b1) error("REL_AMP low in the amp step");
+    endtask
+
     // register load
     // Every flop is loaded with the given value while PD is low. The
     // reset synchroniser is loaded last, so that a low value clears the
-    // step register through its asynchronous reset as it would in silicon.
-    task load_registers(input logic [1:0] reset_value,
-                        input logic [1:0] bias_value,
-                        input logic [2:0] phase_value,
-                        input logic [6:0] count_value);
+    // registers behind it through their asynchronous reset as in silicon.
+    logic [1:0] reset_value;
+    logic [1:0] bias_value;
+    logic [1:0] settle_value;
+    logic [2:0] phase_value;
+    logic [6:0] count_value;
+    logic [4:0] run_value;
+    logic on_value;
+    logic clock_levels [5] = '{1'b0, 1'b1, 1'b0, 1'b1, 1'b0};
+
+    task load_registers;
         wait_low_phase();
         pd = 1'b0;
         #1;
 `ifdef GATE_LEVEL
         `include "gate_load.svh"
 `else
-        force dut.reset_meta = 1'b1;
-        force dut.reset_release = 1'b1;
+        // The reset synchroniser is two kit flops, loaded through their D
+        // nets and two forced clock edges as in the gate netlist.
+        force dut.tie_high = reset_value[0];
+        force dut.reset_meta = reset_value[1];
         force dut.bias_meta = bias_value[0];
         force dut.bias_ready = bias_value[1];
+        force dut.settle_meta = settle_value[0];
+        force dut.settle_ready = settle_value[1];
+        force dut.settle_run = run_value;
+        force dut.settle_on = on_value;
         force dut.phase = phase_value;
         force dut.count = count_value;
-        #1;
+        foreach (clock_levels[i]) begin
+            force dut.clock_run = clock_levels[i];
+            #1;
+        end
+        release dut.tie_high;
         release dut.reset_meta;
-        release dut.reset_release;
+        release dut.clock_run;
         release dut.bias_meta;
         release dut.bias_ready;
+        release dut.settle_meta;
+        release dut.settle_ready;
+        release dut.settle_run;
+        release dut.settle_on;
         release dut.phase;
         release dut.count;
-        force dut.reset_meta = reset_value[0];
-        force dut.reset_release = reset_value[1];
         #1;
-        release dut.reset_meta;
-        release dut.reset_release;
 `endif
     endtask
 
     task automatic random_start(input integer seed, input integer limit);
         integer state;
-        logic [13:0] value;
+        logic [31:0] value;
         state = seed;
         value = $random(state);
-        begin_case($sformatf("random start, seed %0d, phase %b, count %0d, synchronisers %b %b",
-                             seed, value[2:0], value[9:3], value[11:10], value[13:12]));
-        load_registers(value[11:10], value[13:12], value[2:0], value[9:3]);
+        // The first draw of a small seed has its low bits clear, so the second is used.
+        value = $random(state);
+        {on_value, run_value, settle_value, bias_value, reset_value, count_value, phase_value} = value[22:0];
+        begin_case($sformatf("random start, seed %0d, phase %b, count %0d, synchronisers %b %b %b, run %0d, enable %b",
+                             seed, phase_value, count_value, reset_value, bias_value, settle_value,
+                             run_value, on_value));
+        load_registers();
         cycles(limit);
         expect_ready_held(20);
         power_down(10);
         end_case();
     endtask
 
-    task automatic forced_start(input logic [1:0] reset_value, input logic [1:0] bias_value,
-                                input logic [2:0] phase_value, input logic [6:0] count_value,
+    task automatic forced_start(input logic [1:0] reset_start, input logic [1:0] bias_start,
+                                input logic [2:0] phase_start, input logic [6:0] count_start,
                                 input integer limit);
+        reset_value = reset_start;
+        bias_value = bias_start;
+        settle_value = 2'b11;
+        phase_value = phase_start;
+        count_value = count_start;
+        run_value = 5'd16;
+        on_value = 1'b1;
         begin_case($sformatf("start from phase %b, count %0d, synchronisers %b %b",
                              phase_value, count_value, reset_value, bias_value));
-        load_registers(reset_value, bias_value, phase_value, count_value);
+        load_registers();
         cycles(limit);
         expect_ready_held(20);
         power_down(10);
@@ -233,7 +277,7 @@ module tb_sulva_seq;
             edges_before = run_edges;
             cycles(20);
             if (run_edges != edges_before) error("clock ran with POR_N low");
-            if ({en_bias, rel_bias, out_en, rel_amp, ready} !== 5'b00000) error("outputs not low");
+            if (outputs !== 6'b000000) error("outputs not low");
         end
         wait_low_phase();
         por_n = 1'b1;
@@ -265,7 +309,7 @@ module tb_sulva_seq;
                 cycles(30);
                 bias_ok = 1'b1;
             end
-            measure(140);
+            measure(30 + RISE_READY);
         join
         if (rise[1] < 32 || rise[1] > 34)
             error($sformatf("REL_BIAS rose at cycle %0d with BIAS_OK at 30", rise[1]));
@@ -279,8 +323,8 @@ module tb_sulva_seq;
         wait_low_phase();
         pd = 1'b0;
         cycles(300);
-        if ({en_bias, rel_bias, out_en, rel_amp, ready} !== 5'b10000)
-            error($sformatf("outputs %b without BIAS_OK", {en_bias, rel_bias, out_en, rel_amp, ready}));
+        if (outputs !== 6'b100000)
+            error($sformatf("outputs %b without BIAS_OK", outputs));
         bias_ok = 1'b1;
         measure(RISE_READY);
         if (rise[4] < 0) error("no READY after BIAS_OK");
@@ -307,7 +351,7 @@ module tb_sulva_seq;
         cycles(40);
         pd = 1'b1;
         #1;
-        if ({en_bias, rel_bias, out_en, rel_amp, ready} !== 5'b00000) error("outputs not low at PD");
+        if (outputs !== 6'b000000) error("outputs not low at PD");
         power_down(10);
         clean_wake();
         expect_ready_held(20);
@@ -330,11 +374,101 @@ module tb_sulva_seq;
         cycles(5);
         por_n = 1'b0;
         #5;
-        if ({en_bias, rel_bias, out_en, rel_amp, ready} !== 5'b00000) error("outputs not low at POR_N");
+        if (outputs !== 6'b000000) error("outputs not low at POR_N");
         por_n = 1'b1;
         measure(RISE_READY + 5);
         expect_steps(-1, 1'b1);
         expect_ready_held(20);
+        power_down(10);
+        end_case();
+
+        // settle flag
+        begin_case("no settle flag leaves READY low");
+        settled = 1'b0;
+        clean_wake_unsettled(600);
+        if (outputs !== 6'b111110)
+            error($sformatf("outputs %b after 600 cycles without the settle flag", outputs));
+        settled = 1'b1;
+        measure(SETTLE_RUN + 4);
+        if (rise[4] < SETTLE_RUN + 1 || rise[4] > SETTLE_RUN + 3)
+            error($sformatf("READY rose %0d cycles after the settle flag", rise[4]));
+        power_down(10);
+        end_case();
+
+        begin_case("late settle flag sets READY, a drop restarts the run");
+        settled = 1'b0;
+        clean_wake_unsettled(RISE_READY + 20);
+        settled = 1'b1;
+        cycles(10);
+        settled = 1'b0;
+        cycles(1);
+        settled = 1'b1;
+        measure(SETTLE_RUN + 4);
+        if (rise[4] < SETTLE_RUN + 1 || rise[4] > SETTLE_RUN + 3)
+            error($sformatf("READY rose %0d cycles after the flag returned", rise[4]));
+        power_down(10);
+        end_case();
+
+        begin_case("settle flag early does not shorten the amp step");
+        settled = 1'b1;
+        clean_wake();
+        expect_ready_held(10);
+        power_down(10);
+        end_case();
+
+        begin_case("settle flag ignored in READY");
+        settled = 1'b1;
+        clean_wake();
+        settled = 1'b0;
+        expect_ready_held(100);
+        settled = 1'b1;
+        power_down(10);
+        end_case();
+
+        // loss of bias
+        begin_case("BIAS_OK lost in READY drops READY and restarts at bias");
+        bias_ok = 1'b1;
+        settled = 1'b1;
+        clean_wake();
+        cycles(5);
+        bias_ok = 1'b0;
+        begin
+            integer n;
+            integer fall;
+            fall = -1;
+            for (n = 1; n <= 3; n++) begin
+                @(negedge clk);
+                if (ready !== 1'b1 && fall < 0) fall = n;
+            end
+            #1;
+            if (fall < 0) error("READY still high 3 cycles after BIAS_OK fell");
+            cycles(5);
+            if (outputs !== 6'b100100)
+                error($sformatf("outputs %b with BIAS_OK lost", outputs));
+        end
+        cycles(50);
+        if (outputs !== 6'b100100)
+            error($sformatf("outputs %b after 50 cycles without BIAS_OK", outputs));
+        bias_ok = 1'b1;
+        measure(RISE_READY);
+        if (rise[1] < 2 || rise[1] > 4)
+            error($sformatf("REL_BIAS rose %0d cycles after BIAS_OK returned", rise[1]));
+        if (rise[4] < 0 || rise[4] - rise[3] != AMP_MIN)
+            error($sformatf("amp step after the restart lasted %0d cycles", rise[4] - rise[3]));
+        expect_ready_held(10);
+        power_down(10);
+        end_case();
+
+        begin_case("BIAS_OK lost in the amp step restarts at bias");
+        clean_wake_unsettled(40);
+        bias_ok = 1'b0;
+        cycles(8);
+        if (outputs !== 6'b100100)
+            error($sformatf("outputs %b after BIAS_OK fell in amp", outputs));
+        bias_ok = 1'b1;
+        measure(RISE_READY);
+        if (rise[4] < 0) error("no READY after BIAS_OK returned");
+        expect_ready_held(10);
         power_down(10);
         end_case();
 
@@ -343,12 +477,12 @@ module tb_sulva_seq;
         forced_start(2'b11, 2'b11, 3'b100, 7'd127, 10);
         forced_start(2'b11, 2'b11, 3'b110, 7'd127, 100);
         forced_start(2'b11, 2'b11, 3'b110, 7'd75, 220);
-        forced_start(2'b11, 2'b11, 3'b010, 7'd0, 100);
-        forced_start(2'b11, 2'b11, 3'b101, 7'd100, 100);
-        forced_start(2'b11, 2'b00, 3'b001, 7'd3, 100);
-        forced_start(2'b01, 2'b11, 3'b100, 7'd9, 100);
-        forced_start(2'b10, 2'b10, 3'b110, 7'd60, 100);
-        forced_start(2'b00, 2'b01, 3'b111, 7'd100, 100);
+        forced_start(2'b11, 2'b11, 3'b010, 7'd0, 200);
+        forced_start(2'b11, 2'b11, 3'b101, 7'd100, 200);
+        forced_start(2'b11, 2'b00, 3'b001, 7'd3, 200);
+        forced_start(2'b01, 2'b11, 3'b100, 7'd9, 200);
+        forced_start(2'b10, 2'b10, 3'b110, 7'd60, 200);
+        forced_start(2'b00, 2'b01, 3'b111, 7'd100, 200);
         foreach (seeds[i]) random_start(seeds[i], 220);
 
         $display("%0d passed, %0d failed", passed, failed);
