@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice
+LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xschem/sulva_settle.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 
 .PHONY: all build sim corners crossings mc test check signoff clean

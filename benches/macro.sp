@@ -30,7 +30,7 @@ ckick kick_plate 0 2p
 .model kick_switch sw vt=0.6 vh=0.05 ron=100 roff=1e13
 
 * the core as a follower
-xcore vdd 0 tap line line en_bias rel_bias out_en rel_amp por_n bias_ok sulva_core
+xcore vdd 0 tap line line en_bias rel_bias out_en rel_amp por_n bias_ok en_settle settled sulva_core
 
 .control
 set num_threads=1

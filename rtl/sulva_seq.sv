@@ -3,15 +3,18 @@
 // Wake sequencer of SULVA. When PD falls, one step register (a phase and a
 // cycle count) walks the macro from bias start through bias-line release and
 // output-leg closure to amplifier release, and raises READY once the count has
-// passed AMP_MIN and the settle detector has flagged LINE for 16 cycles in a
-// row. Every output is decoded from registers through hand-placed kit cells.
+// passed AMP_MIN and the settle detector has flagged LINE for SETTLE_RUN
+// cycles in a row. Every output is decoded from registers through hand-placed kit cells.
 // The cells named u_aon_* run from VDD, everything else from VDDS behind the
 // PMOS header that PD turns off, so that only the clock stop, the reset
 // synchroniser and the output gates leak in power-down.
 module sulva_seq #(
     // Least number of cycles in amp, from the slowest warm wake measured on
     // the schematic plus 30% (the sequencer design note lists the runs).
-    parameter int AMP_MIN = 118
+    parameter int AMP_MIN = 118,
+    // Cycles of settle flag in a row before READY. The cold wake at slow_cold
+    // rings inside the window for about 450 ns, so 16 cycles were too few.
+    parameter int SETTLE_RUN = 32
 ) (
     input  logic CLK,
     input  logic PD,
@@ -44,7 +47,8 @@ module sulva_seq #(
     localparam logic [COUNT_BITS-1:0] LINES_LAST = 3;
     localparam logic [COUNT_BITS-1:0] AMP_LAST   = AMP_MIN - 1;
     localparam logic [COUNT_BITS-1:0] COUNT_FULL = '1;
-    localparam logic [4:0] SETTLE_RUN = 5'd16;
+    localparam int RUN_BITS = $clog2(SETTLE_RUN + 1);
+    localparam logic [RUN_BITS-1:0] RUN_FULL = SETTLE_RUN;
 
     wire clock_stop_n;
     wire clock_run;
@@ -57,7 +61,7 @@ module sulva_seq #(
     logic settle_meta;
     logic settle_ready;
     logic settle_on;
-    logic [4:0] settle_run;
+    logic [RUN_BITS-1:0] settle_run;
     logic [2:0] phase;
     logic [2:0] phase_next;
     logic [COUNT_BITS-1:0] count;
@@ -126,16 +130,16 @@ module sulva_seq #(
     // settle run length, saturating
     always_ff @(posedge clock_run or negedge reset_release) begin
         if (!reset_release)
-            settle_run <= 5'd0;
+            settle_run <= '0;
         else if (!settle_ready)
-            settle_run <= 5'd0;
-        else if (settle_run < SETTLE_RUN)
-            settle_run <= settle_run + 5'd1;
+            settle_run <= '0;
+        else if (settle_run != RUN_FULL)
+            settle_run <= settle_run + 1'b1;
     end
 
     // next step
     assign bias_lost = !bias_ready;
-    assign amp_done = (count >= AMP_LAST) && (settle_run >= SETTLE_RUN);
+    assign amp_done = (count >= AMP_LAST) && (settle_run == RUN_FULL);
 
     always_comb begin
         case (phase)
@@ -168,18 +172,25 @@ module sulva_seq #(
         end
     end
 
-    // detector enable, set with the leg step and held until PD
+    // detector enable, set with the lines step and held until PD
+    // Every code from lines onwards has bit 1 or bit 2 set, so a register
+    // value that no reset made cannot leave the detector off.
+    // Turning the detector on kicks TAP by a few mV. In the lines step the
+    // output legs are still open and n1 and n2 held, so the kick has decayed
+    // before the legs close instead of lengthening the wake.
     always_ff @(posedge clock_run or negedge reset_release) begin
         if (!reset_release)
             settle_on <= 1'b0;
-        else if (phase_next == PHASE_LEG)
+        else if (phase_next[1] || phase_next[2])
             settle_on <= 1'b1;
     end
 
     // output decode
-    // Each phase bit has one path to each output. Raw reset_n is the forcing
-    // input of every always-on output gate, so the outputs go low at PD ahead
-    // of the step register and stay driven while VDDS is off.
+    // Each phase bit has one path to each output. The always-on output gates
+    // are forced low by reset_release, which PD clears at once, so the outputs
+    // stay driven while VDDS is off. Raw reset_n would not do: it rises with
+    // PD falling while VDDS and the decode behind it are still coming up, and
+    // the active-low decodes would pulse EN_BIAS and REL_BIAS.
     wire phase_none_n;
     wire phase_late_n;
     wire amp_or_ready;
@@ -189,36 +200,36 @@ module sulva_seq #(
         .Y(phase_none_n), .A(phase[0]), .B(phase[1]), .C(phase[2])
     );
     (* keep *) sg13g2_nor2b_1 u_aon_en_bias (
-        .Y(EN_BIAS), .A(phase_none_n), .B_N(reset_n)
+        .Y(EN_BIAS), .A(phase_none_n), .B_N(reset_release)
     );
 
     (* keep *) sg13g2_nor2_1 u_decode_late (
         .Y(phase_late_n), .A(phase[1]), .B(phase[2])
     );
     (* keep *) sg13g2_nor2b_1 u_aon_rel_bias (
-        .Y(REL_BIAS), .A(phase_late_n), .B_N(reset_n)
+        .Y(REL_BIAS), .A(phase_late_n), .B_N(reset_release)
     );
 
     (* keep *) sg13g2_and2_1 u_aon_out_en (
-        .X(OUT_EN), .A(phase[2]), .B(reset_n)
+        .X(OUT_EN), .A(phase[2]), .B(reset_release)
     );
 
     (* keep *) sg13g2_and2_1 u_aon_en_settle (
-        .X(EN_SETTLE), .A(settle_on), .B(reset_n)
+        .X(EN_SETTLE), .A(settle_on), .B(reset_release)
     );
 
     (* keep *) sg13g2_nor2b_1 u_decode_amp (
         .Y(amp_or_ready), .A(phase[0]), .B_N(phase[2])
     );
     (* keep *) sg13g2_and2_1 u_aon_rel_amp (
-        .X(REL_AMP), .A(amp_or_ready), .B(reset_n)
+        .X(REL_AMP), .A(amp_or_ready), .B(reset_release)
     );
 
     (* keep *) sg13g2_nor2_1 u_decode_ready (
         .Y(low_bits_clear), .A(phase[0]), .B(phase[1])
     );
     (* keep *) sg13g2_and3_1 u_aon_ready (
-        .X(READY), .A(low_bits_clear), .B(phase[2]), .C(reset_n)
+        .X(READY), .A(low_bits_clear), .B(phase[2]), .C(reset_release)
     );
 
 endmodule

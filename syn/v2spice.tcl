@@ -4,6 +4,8 @@
 # usage: tclsh syn/v2spice.tcl NETLIST.v OUTPUT.spice
 # The kit cells' SPICE port order is read from
 # $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice.
+# Cells whose instance name starts with u_aon_ run from VDD; every other cell
+# runs from vdds, behind a PMOS header whose gate is the PD port.
 
 proc fail {message} {
     puts stderr "v2spice: $message"
@@ -152,7 +154,7 @@ foreach {left right} $aliases {
 
 # SPICE node names
 set node_of [dict create]
-set node_used [dict create VDD - VSS -]
+set node_used [dict create VDD - VSS - vdds -]
 proc node {net} {
     global node_of node_used ports
     set net [resolve $net]
@@ -194,9 +196,12 @@ foreach item $instances {
         }
     }
     set line $name
+    set supply [expr {[string match u_aon_* $instance] ? "VDD" : "vdds"}]
     foreach pin $kit_pin_list {
-        if {$pin eq "VDD" || $pin eq "VSS"} {
-            append line " $pin"
+        if {$pin eq "VDD"} {
+            append line " $supply"
+        } elseif {$pin eq "VSS"} {
+            append line " VSS"
         } elseif {[dict exists $pins $pin] && [dict get $pins $pin] ne ""} {
             append line " [node [dict get $pins $pin]]"
         } elseif {[regexp {^(Q|Q_N|X|Y|Z|GCLK|L_HI|L_LO)$} $pin]} {
@@ -220,6 +225,18 @@ foreach port $ports {
     if {![dict exists $reached [node $port]]} {
         fail "port $port reaches no cell"
     }
+}
+if {![dict exists $reached PD]} {
+    fail "no port PD for the header gate"
+}
+
+# header and decoupling of vdds
+# PD high turns the header off. The header is short-channel, because a longer
+# one has a lower threshold in this kit and leaks more, and wide enough that a
+# clock edge droops vdds by little; the decap cells hold vdds across the edge.
+lappend lines "xheader vdds PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1"
+foreach index {1 2 3 4} {
+    lappend lines "xdecap_vdds$index vdds VSS sg13g2_decap_8"
 }
 
 set channel [open $output_file w]

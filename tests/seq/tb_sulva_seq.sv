@@ -10,7 +10,7 @@ module tb_sulva_seq;
     localparam integer RISE_REL_AMP  = 12;
     localparam integer AMP_MIN       = 118;
     localparam integer RISE_READY    = RISE_REL_AMP + AMP_MIN;
-    localparam integer SETTLE_RUN    = 16;
+    localparam integer SETTLE_RUN    = 32;
     localparam integer HALF_PERIOD   = 10;
 
     int seeds [8] = '{11, 23, 37, 41, 53, 67, 79, 97};
@@ -136,8 +136,8 @@ module tb_sulva_seq;
             error($sformatf("leg step lasted %0d cycles", rise[3] - rise[2]));
         if (rise[3] < 0 || rise[4] - rise[3] != RISE_READY - RISE_REL_AMP)
             error($sformatf("amp step lasted %0d cycles", rise[4] - rise[3]));
-        if (rise[5] != rise[2])
-            error($sformatf("EN_SETTLE rose at cycle %0d, OUT_EN at %0d", rise[5], rise[2]));
+        if (rise[5] != rise[1])
+            error($sformatf("EN_SETTLE rose at cycle %0d, REL_BIAS at %0d", rise[5], rise[1]));
     endtask
 
     // The clock must keep running in READY, because READY watches BIAS_OK.
@@ -175,7 +175,7 @@ module tb_sulva_seq;
     logic [1:0] settle_value;
     logic [2:0] phase_value;
     logic [6:0] count_value;
-    logic [4:0] run_value;
+    logic [5:0] run_value;
     logic on_value;
     logic clock_levels [5] = '{1'b0, 1'b1, 1'b0, 1'b1, 1'b0};
 
@@ -224,7 +224,7 @@ module tb_sulva_seq;
         value = $random(state);
         // The first draw of a small seed has its low bits clear, so the second is used.
         value = $random(state);
-        {on_value, run_value, settle_value, bias_value, reset_value, count_value, phase_value} = value[22:0];
+        {on_value, run_value, settle_value, bias_value, reset_value, count_value, phase_value} = value[23:0];
         begin_case($sformatf("random start, seed %0d, phase %b, count %0d, synchronisers %b %b %b, run %0d, enable %b",
                              seed, phase_value, count_value, reset_value, bias_value, settle_value,
                              run_value, on_value));
@@ -243,7 +243,7 @@ module tb_sulva_seq;
         settle_value = 2'b11;
         phase_value = phase_start;
         count_value = count_start;
-        run_value = 5'd16;
+        run_value = 6'd32;
         on_value = 1'b1;
         begin_case($sformatf("start from phase %b, count %0d, synchronisers %b %b",
                              phase_value, count_value, reset_value, bias_value));
