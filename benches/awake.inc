@@ -19,7 +19,10 @@ vout out_source 0 {vdd}
 rout out_source out_en 1k
 vrel_amp rel_amp_source 0 {vdd}
 rrel_amp rel_amp_source rel_amp 1k
+vsettle settle_source 0 {vdd}
+rsettle settle_source en_settle 1k
 
-* sequencer inputs that POR_N and BIAS_OK drive
+* sequencer inputs that POR_N, BIAS_OK and SETTLED drive
 cpor_n por_n 0 3f
 cbias_ok bias_ok 0 3f
+csettled settled 0 3f

@@ -3,7 +3,7 @@ SULVA noise bench: line noise of the follower, tap resistor noiseless
 .include awake.inc
 .options sparse
 
-xcore vdd 0 tap line line en_bias rel_bias out_en rel_amp por_n bias_ok sulva_core
+xcore vdd 0 tap line line en_bias rel_bias out_en rel_amp por_n bias_ok en_settle settled sulva_core
 
 .control
 set num_threads=1

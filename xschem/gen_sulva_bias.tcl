@@ -61,10 +61,7 @@ set devices {
         mn_hold_vbnc1 n {vbnc_core REL vbnc_mid VSS} {w=0.5u l=0.13u ng=1}
         mn_hold_vbnc2 n {vbnc_mid REL VBNC VSS} {w=1u l=1u ng=1}
         mp_hold_vbnc_tie p {vbnc_mid REL VDD VDD} {w=0.15u l=0.13u ng=1}
-        mn_hold_vbp1 n {vbp_core REL vbp_mid VSS} {w=1u l=0.13u ng=1}
-        mp_hold_vbp1 p {vbp_mid RELB vbp_core VDD} {w=1u l=0.13u ng=1}
-        mp_hold_vbp2 p {VBP RELB vbp_mid VDD} {w=1u l=0.2u ng=1}
-        mn_hold_vbp_tie n {vbp_mid RELB VSS VSS} {w=0.15u l=0.13u ng=1}
+        mn_hold_vbp n {vbp_core REL VBP VSS} {w=1u l=1u ng=1}
         c_hold_vbn c {VBN VSS} {w=28e-6 l=28e-6}
         c_hold_vbnc c {VBNC VSS} {w=28e-6 l=28e-6}
         c_hold_vbp c {VBP VSS} {w=28e-6 l=28e-6}

@@ -46,10 +46,10 @@ group "lower comparator, trips at LINE = TAP - 20 mV" {
 }
 group "second stages" {
     MUA   pmos  {w=1.5u l=1u ng=1}  {up_high up_out VDD VDD}     "W/L half of MUO for half a unit, trips near the balance of the mirror"
-    MUB   nmos  {w=1u l=4u ng=1}    {up_high VBN up_load VSS}    "half a unit of VBN"
+    MUB   nmos  {w=0.3u l=1.2u ng=1} {up_high VBN up_load VSS}   "half a unit of VBN on little gate, its drain swings rail to rail"
     MUBE  nmos  {w=0.15u l=0.13u ng=1} {up_load EN VSS VSS}      "enable at the rail"
     MLA   pmos  {w=1.5u l=1u ng=1}  {low_above low_out VDD VDD}  "as MUA"
-    MLB   nmos  {w=1u l=4u ng=1}    {low_above VBN low_load VSS} "as MUB"
+    MLB   nmos  {w=0.3u l=1.2u ng=1} {low_above VBN low_load VSS} "as MUB"
     MLBE  nmos  {w=0.15u l=0.13u ng=1} {low_load EN VSS VSS}     "enable at the rail"
 }
 group "flag, SETTLED = not up_high and low_above" {
