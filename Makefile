@@ -76,6 +76,7 @@ mc: build
 test: build
 	tclsh tests/run_measure.tcl
 	tclsh tests/run_samples.tcl
+	tclsh tests/settle/run.tcl
 	tclsh tests/seq/run.tcl rtl gate
 
 check: test signoff

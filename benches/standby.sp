@@ -25,9 +25,9 @@ cready ready 0 5f
 .control
 set num_threads=1
 save v(ready) v(line) v(vdd) i(vsupply)
-* The 4 ns ceiling on the time step sets the CPU time, because every step evaluates all the
-* transistors of the gate netlist; the CLK edges still force their own short steps.
-tran 4n 7.8u
+* With a ceiling of 2 ns or 4 ns on the time step the run stops with "timestep too small"
+* 0.1 us into the cold wake, so the ceiling stays at 1 ns.
+tran 1n 7.8u
 
 * every measure starts from a value that fails the check below
 let supply_pd = 1

@@ -173,4 +173,12 @@ Open points
   value after REL rose and BIAS_OK stayed high, because the lines join the legs and not the core.
 * The cold wake takes up to 1.73 us of the 2 us start-up limit at slow_cold. The VBP leg charges
   the stage-2 tail gates with two units, so a stronger leg for the line charge is the next step.
-* Mismatch, the crossings and a supply-rejection run have not been done.
+* At ss, 1.32 V, -20 C the startup testbench gives start_us = 2.228 us. A hand run of its cold wake
+  shows VBN, VBNC and VBP final 0.8 us after REL. The figure is set by the cascode gate ``cas`` of
+  sulva_ota, which its PMOS pass switch MGN fills from VBNC with a Vsg of only about 0.46 V and which
+  settles 2.3 us after REL. A PMOS pass pair on VBP settled that line 0.5 us sooner but did not move
+  start_us and lengthened the warm wake of the macro testbench, so it was not kept (design note
+  "start-up over 2 us at ss, 1.32 V, -20 C").
+* VBN also feeds the tails of sulva_settle (two units each) and its second-stage loads (half a unit
+  each), all gated at VSS by the detector's own enable.
+* Mismatch and a supply-rejection run have not been done.

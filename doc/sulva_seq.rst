@@ -37,9 +37,8 @@ Steps
 The step is held in one register: a 3-bit phase and a 7-bit cycle count that is cleared on every
 phase change and saturates at 127. Every transition, the return paths included, changes exactly
 one phase bit, and the output decode is built from hand-placed kit cells in which every phase bit
-has one path to each output, so a step change cannot glitch an output. Counted from the first
-clock edge after PD falls with BIAS_OK and SETTLED already high, EN_BIAS and the detector... rise
-as in the table.
+has one path to each output, so a step change cannot glitch an output. The last column counts
+clock edges from PD falling, with BIAS_OK and SETTLED already high.
 
 ======= ===== ===================================== ========================================= ===================
 Step    Phase Outputs high                          Leaves when                               Edge of first entry
@@ -51,7 +50,7 @@ leg     111   + OUT_EN                              next edge, or to drop on a b
 amp     110   + REL_AMP                             count AMP_MIN - 1 and SETTLED synchronised 12
                                                     for the last SETTLE_RUN edges, or to back
                                                     on a bias loss
-ready   100   + READY                               PD or POR_N, or to drop on a bias loss    130
+ready   100   + READY                               PD or POR_N, or to drop on a bias loss    131
 drop    101   EN_BIAS, REL_BIAS, OUT_EN, EN_SETTLE  next edge, to bias, or to leg if the bias
                                                     is back
 back    010   EN_BIAS, REL_BIAS, EN_SETTLE          next edge, to lines
@@ -59,8 +58,8 @@ back    010   EN_BIAS, REL_BIAS, EN_SETTLE          next edge, to lines
 
 EN_SETTLE is a flop of its own. It is set on entry to any phase with bit 1 or bit 2 set and
 cleared only by the reset, so once the detector is on it stays on until PD, across a bias loss
-too. With the defaults (AMP_MIN = 118, SETTLE_RUN = 32) and both flags high, READY rises on edge
-130, 2.6 us after the release.
+too. With the defaults (AMP_MIN = 119, SETTLE_RUN = 32) and both flags high, READY rises on edge
+131, 2.62 us after the release.
 
 There is no time-out. A wake whose settle flag never comes stays in amp with READY low while the
 amplifier keeps driving LINE. The flag is only read in amp, so a kick during READY cannot drop
@@ -78,19 +77,30 @@ Parameters
 ========== ======= =============================================================================
 Parameter  Default Reason
 ========== ======= =============================================================================
-AMP_MIN    118     the slowest warm wake measured, 2.0 us at slow_cold, plus 30%, less the 12
-                   edges (0.24 us) before the amp step: (1.3 x 2.0 us - 0.24 us) / 20 ns
+AMP_MIN    119     the slowest warm wake measured at a corner, 2.007 us at slow_cold, plus 30%,
+                   less the 12 edges before the amp step: (1.3 x 2.007 us - 0.24 us) / 20 ns,
+                   rounded up
 SETTLE_RUN 32      the cold wake at slow_cold rings inside the +-20 mV window for about 450 ns
                    before it is within 1 mV; 16 edges raised READY 63 ns early there
 ========== ======= =============================================================================
 
 AMP_MIN covers the small-signal part of a warm wake, which never leaves the detector window. It
-was set from these runs of the macro testbench on the schematic (first-cut amplifier, RTL in
-d_cosim): 1.997 us at slow_cold (the first whole circuit, ``make corners``), 2.055 us at slow_cold
-with this sequencer and the detector turned on at the leg step, and 1.198 us at typical. The same
-testbench at ss, 1.32 V, -20 C gave 2.253 us, which AMP_MIN does not cover by 30%. READY was still
-valid there, 398 ns after LINE, because the flag held it. AMP_MIN must be set again from the
-slowest warm wake once the amplifier is redesigned.
+was set from these warm wakes of the macro testbench on the schematic, with the first-cut amplifier
+and the RTL in d_cosim:
+
+================================ ========= ====================================================
+Corner                           wake_us   Run
+================================ ========= ====================================================
+slow_cold                        2.007     ``signoff sim signoff/sulva.toml macro --corner slow_cold``
+slow_cold                        1.997     first whole circuit, ``make corners``, no detector
+typical                          1.197     ``signoff sim signoff/sulva.toml macro --corner typical``
+fast_hot                         0.886     ``signoff sim signoff/sulva.toml macro --corner fast_hot``
+ss, 1.32 V, -20 C (crossing)     2.252     ``signoff sim ... macro --corner slow_cold``, its crossing
+================================ ========= ====================================================
+
+The crossing is not covered by 30%. READY was still valid there, 399 ns after LINE on the warm wake,
+because the flag held it. These runs had AMP_MIN = 118, so READY came one edge earlier than it will
+now. AMP_MIN must be set again from the slowest warm wake once the amplifier changes.
 
 Clock, header and resets
 ------------------------

@@ -5,9 +5,9 @@ sulva_settle tells the sequencer when LINE has come within about 20 mV of TAP af
 holds two continuous-time comparators, each a weak-inversion NMOS pair with a PMOS mirror load and a
 PMOS common-source second stage, and a NOR that combines them into SETTLED. Both pairs have one side
 twice as wide as the other, which gives each comparator a built-in offset of n UT ln 2. In the upper
-comparator the TAP side is the wide one, so it trips at LINE = TAP + 20 mV (typical: 27 mV), and in
-the lower comparator the LINE side is, so it trips at TAP - 20 mV (typical: -25 mV). SETTLED is high
-between the two. The schematic is written by ``xschem/gen_sulva_settle.tcl`` from a device table that
+comparator the TAP side is the wide one, so it trips about 20 mV above TAP (26 mV at typical), and in
+the lower comparator the LINE side is, so it trips about 20 mV below TAP. SETTLED is high between the
+two. The schematic is written by ``xschem/gen_sulva_settle.tcl`` from a device table that
 also carries the reason for each size.
 
 Ports
@@ -35,8 +35,10 @@ trips, so the comparator's own flip puts little charge back on TAP. The LINE dev
 side, whose swing lands on the 100 pF of LINE.
 
 Each tail is two VBN units (w=2u l=2u ng=2) with a short enable switch at VSS, and each second stage
-has half a unit as its load. The detector therefore draws about 5 units while on, 3.7 uA at
-slow_cold and 7.2 uA at fast_hot. The pair is w=8u and w=16u at l=2u, which gives an offset sigma of
+has half a unit as its load. The detector therefore draws about 5 units while on, 3.4 uA at
+slow_cold and 7.2 uA at fast_hot. The second-stage load is small (w=0.3u l=1.2u) because its drain
+swings from rail to rail: a w=1u l=4u load moved VBN by about 1 mV each time a comparator flipped
+during the ringing warm wake of the macro testbench, and VBN also biases the amplifier. The pair is w=8u and w=16u at l=2u, which gives an offset sigma of
 1.2 mV from the kit's mismatch parameters (3.9 mV um for the NMOS threshold), and the mirror adds
 about 0.6 mV. These are hand estimates; no mismatch run of the settle testbench has been made.
 
@@ -63,7 +65,22 @@ third run steps LINE from the window centre to 5 mV beyond each threshold and fr
 it, with 1 ns edges, and the delay is the worst of the four. Every figure below is from the schematic,
 one run a corner with ``signoff sim signoff/sulva.toml settle``.
 
-RESULTS_TABLE
+===================================== ========= ======= ========
+Figure                                slow_cold typical fast_hot
+===================================== ========= ======= ========
+upper threshold, LINE - TAP (mV)      +20.6     +26.0   +33.1
+lower threshold, LINE - TAP (mV)      -21.8     -26.0   -31.9
+hysteresis, worst side (mV)           1.7       1.4     1.2
+SETTLED edges on the two ramps        4         4       4
+delay at 5 mV overdrive, worst (ns)   54.7      51.2    49.7
+supply current on (uA)                3.35      5.00    7.23
+supply current off (nA)               1.9       2.3     6.8
+SETTLED high after EN (ns)            19.8      14.4    10.8
+TAP step at EN rising (mV)            5.4       7.2     8.9
+TAP step at EN falling (mV)           3.6       5.0     7.1
+LINE step at EN rising (mV)           -0.10     -0.12   -0.14
+LINE step at EN falling (mV)          +0.10     +0.12   +0.14
+===================================== ========= ======= ========
 
 The supply currents are averages of I(VDD) of the detector alone from transients (on: 5 to 6 us;
 off: the larger of 2.5 to 3 us and 6.5 to 7 us). The operating point of the testbench does not
@@ -76,5 +93,10 @@ Open points
 -----------
 
 * No mismatch run of the thresholds has been made, so the 2 mV sigma is an estimate.
-* The detector leaks about 9 nA at fast_hot in power-down, mostly through its short enable switches
-  and the PMOS devices of the second stage, which are off with Vgs = 0.
+* The detector leaks 6.8 nA at fast_hot in power-down, mostly through its short enable switches and
+  the PMOS devices of the second stage, which are off with Vgs = 0.
+* When LINE rings through the window, each flip of a comparator moves the common source of its pair
+  and puts a little charge on TAP through the gate of the TAP device. With the first-cut amplifier the
+  warm wake at slow_cold rings by +-46 mV, and the detector lengthened it from 1.995 to 2.007 us in the
+  macro testbench. A small-signal warm wake stays inside the window and does not flip the
+  comparators.

@@ -8,7 +8,7 @@ module tb_sulva_seq;
     localparam integer RISE_REL_BIAS = 7;
     localparam integer RISE_OUT_EN   = 11;
     localparam integer RISE_REL_AMP  = 12;
-    localparam integer AMP_MIN       = 118;
+    localparam integer AMP_MIN       = 119;
     localparam integer RISE_READY    = RISE_REL_AMP + AMP_MIN;
     localparam integer SETTLE_RUN    = 32;
     localparam integer HALF_PERIOD   = 10;
