@@ -111,9 +111,11 @@ watches BIAS_OK and so the clock runs in every awake step.
 
 The cells named ``u_aon_*`` run from VDD: the clock stop and its inverter, the gate that makes
 ``reset_n``, the two flops of the reset synchroniser with their tie cell, and the six output
-gates. Every other cell runs from ``vdds``, which a PMOS header (w=8u l=0.13u ng=4, gate on PD)
-feeds from VDD, with four sg13g2_decap_8 cells on it. In power-down ``vdds`` collapses to a few
-tens of mV and the cells behind it stop leaking.
+gates. Every other cell runs from ``vdds``, which a PMOS header (w=4u l=0.13u ng=2, gate on PD)
+feeds from VDD. In power-down ``vdds`` collapses to a few tens of mV and the cells behind it stop
+leaking. A first header of w=8u with four decap cells on ``vdds`` made the standby testbench stop
+with "timestep too small" at fast_hot as BIAS_OK rose (design note "standby testbench stops at the
+header"), which the smaller header without decap cells does not.
 
 ``reset_n`` (PD low and POR_N high) clears the reset synchroniser directly. Everything behind the
 header is cleared by the synchroniser output ``reset_release``, which rises two clock edges after
@@ -123,7 +125,7 @@ output gates take ``reset_release`` as their forcing input for the same reason. 
 behind it come up. The output gates are NOR or AND types whose forcing input cuts every path from
 VDD to VSS, so an input that floats in power-down draws no current.
 
-bias and settle synchronisers
+Bias and settle synchronisers
 -----------------------------
 
 BIAS_OK and SETTLED each pass two flops. A run counter of six flops counts the edges on which the
@@ -132,8 +134,8 @@ synchronised flag has been high in a row and is cleared by the first low sample.
 Size and power-down current
 ---------------------------
 
-The gate netlist has 106 cells and one transistor. Of the 23 flops (sg13g2_dfrbpq_1), 2 are always
-on. The figures below are transient averages of the sequencer's own supply in the seqleak
+The gate netlist has 107 logic cells and the header transistor. Of the 23 flops
+(sg13g2_dfrbpq_1), 2 are always on. The figures below are transient averages of the sequencer's own supply in the seqleak
 testbench (PD high, CLK running, a kit cell on each output on another supply), with the gate
 netlist as kit-cell transistors.
 
@@ -144,6 +146,28 @@ fast_hot  0.124 uA                17 mV          ``signoff sim ... seqleak``
 ========= ======================= ============== ===========================
 
 The first cut without the header drew 0.491 uA at fast_hot in the same testbench.
+
+READY in the whole circuit
+--------------------------
+
+The macro testbench runs the core as transistors with the RTL in d_cosim: a supply ramp with PD high,
+a cold wake, 20 us of power-down, a warm wake and ten kicks. The PD-low deck
+(``benches/macro_pdlow.sp``) ramps the supply with PD low, so the first wake comes straight from
+power-up, and then gives two kicks. ready_margin_ns is READY's rise less the last entry of LINE into
+final +- 1 mV, for each wake. Every figure is from the schematic, with the first-cut amplifier.
+
+=================== ==================== ==================== ==================
+Corner              macro, cold wake (ns) macro, warm wake (ns) PD-low deck (ns)
+=================== ==================== ==================== ==================
+typical             909                  1434                 PDLOW_TT
+slow_cold           260                  644                  PDLOW_SC
+fast_hot            1592                 1745                 PDLOW_FH
+ss, 1.32 V, -20 C   314                  399                  PDLOW_X
+=================== ==================== ==================== ==================
+
+The kicks never dropped READY (kicks_met 10 of 10 at every corner). READY comes about 0.3 us after
+LINE at the tightest point, the cold wake at slow_cold, where the flag ends the amp step. On the
+warm wakes AMP_MIN ends it.
 
 Verification
 ------------
