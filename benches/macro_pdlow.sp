@@ -33,6 +33,8 @@ ckick kick_plate 0 2p
 .model kick_switch sw vt=0.6 vh=0.05 ron=100 roff=1e13
 
 * the core as a follower
+* The operating point does not converge and ngspice starts from its transient fallback, at
+* 0 V of supply, where it is harmless.
 xcore vdd 0 tap line line en_bias rel_bias out_en rel_amp por_n bias_ok en_settle settled sulva_core
 
 .control

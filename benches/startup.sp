@@ -19,6 +19,8 @@ rrel rel_source rel 1k
 rrelb relb_source relb 1k
 
 * device under test
+* The operating point does not converge and ngspice starts each run from its transient
+* fallback, at 0 V of supply, where it is harmless.
 xbias vdd 0 en enb rel relb vbn vbnc vbp bias_ok por_n sulva_bias
 
 * bias_ok and por_n each drive one kit flop input

@@ -1,13 +1,10 @@
 `timescale 1ns/1ps
 
-// Wake sequencer of SULVA. When PD falls, one step register (a phase and a
-// cycle count) walks the macro from bias start through bias-line release and
-// output-leg closure to amplifier release, and raises READY once the count has
-// passed AMP_MIN and the settle detector has flagged LINE for SETTLE_RUN
-// cycles in a row. Every output is decoded from registers through hand-placed kit cells.
-// The cells named u_aon_* run from VDD, everything else from VDDS behind the
-// PMOS header that PD turns off, so that only the clock stop, the reset
-// synchroniser and the output gates leak in power-down.
+// Wake sequencer of SULVA. After PD falls, one step register (a phase and a
+// cycle count) walks the macro from bias start to amplifier release, and READY
+// follows once AMP_MIN cycles have passed and the settle flag has been high
+// for SETTLE_RUN cycles in a row. Cells named u_aon_* run from VDD and all
+// others from a supply that a PMOS header cuts in power-down.
 module sulva_seq #(
     // Least number of cycles in amp, from the slowest warm wake measured on
     // the schematic plus 30% (the sequencer design note lists the runs).
