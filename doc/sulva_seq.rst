@@ -139,13 +139,15 @@ The gate netlist has 107 logic cells and the header transistor. Of the 23 flops
 testbench (PD high, CLK running, a kit cell on each output on another supply), with the gate
 netlist as kit-cell transistors.
 
-========= ======================= ============== ===========================
-Corner    I(VDD), 0.5 to 1.5 us   vdds           Run
-========= ======================= ============== ===========================
-fast_hot  0.124 uA                17 mV          ``signoff sim ... seqleak``
-========= ======================= ============== ===========================
+========= ======================= ============== ============
+Corner    I(VDD), 0.5 to 1.5 us   vdds           CPU time
+========= ======================= ============== ============
+typical   0.0036 uA               8.4 mV         91 s
+fast_hot  0.109 uA                8.4 mV         108 s
+========= ======================= ============== ============
 
-The first cut without the header drew 0.491 uA at fast_hot in the same testbench.
+Both come from ``signoff sim signoff/sulva.toml seqleak``. The first cut without the header drew
+0.491 uA at fast_hot in the same testbench, and the w=8u header with decap cells 0.124 uA.
 
 READY in the whole circuit
 --------------------------

@@ -109,6 +109,23 @@ module sulva_seq #(
         .RESET_B(reset_n)
     );
 
+    // input buffers, always on
+    // BIAS_OK and SETTLED come from weak analog drivers. Loading them with
+    // flops on vdds coupled the switched rail back into the bias start-up,
+    // and the standby testbench stopped there, so each goes through a buffer.
+    wire bias_in;
+    wire settle_in;
+
+    (* keep *) sg13g2_buf_1 u_aon_bias_buf (
+        .X(bias_in),
+        .A(BIAS_OK)
+    );
+
+    (* keep *) sg13g2_buf_1 u_aon_settle_buf (
+        .X(settle_in),
+        .A(SETTLED)
+    );
+
     // input synchronisers
     always_ff @(posedge clock_run or negedge reset_release) begin
         if (!reset_release) begin
@@ -117,9 +134,9 @@ module sulva_seq #(
             settle_meta  <= 1'b0;
             settle_ready <= 1'b0;
         end else begin
-            bias_meta    <= BIAS_OK;
+            bias_meta    <= bias_in;
             bias_ready   <= bias_meta;
-            settle_meta  <= SETTLED;
+            settle_meta  <= settle_in;
             settle_ready <= settle_meta;
         end
     end
