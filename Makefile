@@ -34,8 +34,10 @@ build/seq/stdcell_typ.lib:
 build/seq/sulva_seq.v: rtl/sulva_seq.sv syn/sulva_seq.ys build/seq/stdcell_typ.lib
 	yosys -q -l build/seq/yosys.log -s syn/sulva_seq.ys
 
+# HEADER=1 puts the sequencer behind its PMOS header (see the sequencer design note).
+HEADER ?= 0
 build/seq/sulva_seq.spice: build/seq/sulva_seq.v syn/v2spice.tcl
-	tclsh syn/v2spice.tcl build/seq/sulva_seq.v $@
+	tclsh syn/v2spice.tcl $(if $(filter 1,$(HEADER)),-header) build/seq/sulva_seq.v $@
 
 # Icarus rejects the kit's specify blocks, so they are dropped from a copy of the cells.
 build/seq/sg13g2_stdcell_functional.v:

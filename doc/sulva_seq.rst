@@ -37,24 +37,24 @@ Steps
 The step is held in one register: a 3-bit phase and a 7-bit cycle count that is cleared on every
 phase change and saturates at 127. Every transition, the return paths included, changes exactly
 one phase bit, and the output decode is built from hand-placed kit cells in which every phase bit
-has one path to each output, so a step change cannot glitch an output. The last column counts
-clock edges from PD falling, with BIAS_OK and SETTLED already high.
+has one path to each output, so a step change cannot glitch an output. The last column gives the
+clock edge after PD falls on which the step is first entered, with BIAS_OK and SETTLED already high.
 
-======= ===== ===================================== ========================================= ===================
-Step    Phase Outputs high                          Leaves when                               Edge of first entry
-======= ===== ===================================== ========================================= ===================
-sync    000   none                                  next edge                                 (reset synchroniser)
-bias    001   EN_BIAS                               count 3 and BIAS_OK synchronised          3
-lines   011   + REL_BIAS, EN_SETTLE                 count 3, or back to bias on a bias loss   7
-leg     111   + OUT_EN                              next edge, or to drop on a bias loss      11
-amp     110   + REL_AMP                             count AMP_MIN - 1 and SETTLED synchronised 12
+======= ===== ===================================== ============================================ =====
+Step    Phase Outputs high                          Leaves when                                  Edge
+======= ===== ===================================== ============================================ =====
+sync    000   none                                  next edge
+bias    001   EN_BIAS                               count 3 and BIAS_OK synchronised             3
+lines   011   + REL_BIAS, EN_SETTLE                 count 3, or to bias on a bias loss           7
+leg     111   + OUT_EN                              next edge, or to drop on a bias loss         11
+amp     110   + REL_AMP                             count AMP_MIN - 1 and SETTLED synchronised   12
                                                     for the last SETTLE_RUN edges, or to back
                                                     on a bias loss
-ready   100   + READY                               PD or POR_N, or to drop on a bias loss    131
+ready   100   + READY                               PD or POR_N, or to drop on a bias loss       131
 drop    101   EN_BIAS, REL_BIAS, OUT_EN, EN_SETTLE  next edge, to bias, or to leg if the bias
                                                     is back
 back    010   EN_BIAS, REL_BIAS, EN_SETTLE          next edge, to lines
-======= ===== ===================================== ========================================= ===================
+======= ===== ===================================== ============================================ =====
 
 EN_SETTLE is a flop of its own. It is set on entry to any phase with bit 1 or bit 2 set and
 cleared only by the reset, so once the detector is on it stays on until PD, across a bias loss
@@ -109,13 +109,18 @@ CLK enters one kit gate, ``u_aon_clock_stop`` (sg13g2_nand3b_1), driven by raw P
 an inverter behind it makes the internal clock. There is no clock gate any more, because READY
 watches BIAS_OK and so the clock runs in every awake step.
 
-The cells named ``u_aon_*`` run from VDD: the clock stop and its inverter, the gate that makes
-``reset_n``, the two flops of the reset synchroniser with their tie cell, and the six output
-gates. Every other cell runs from ``vdds``, which a PMOS header (w=4u l=0.13u ng=2, gate on PD)
-feeds from VDD. In power-down ``vdds`` collapses to a few tens of mV and the cells behind it stop
-leaking. A first header of w=8u with four decap cells on ``vdds`` made the standby testbench stop
-with "timestep too small" at fast_hot as BIAS_OK rose (design note "standby testbench stops at the
-header"), which the smaller header without decap cells does not.
+The cells named ``u_aon_*`` are the always-on set: the clock stop and its inverter, the gate that
+makes ``reset_n``, the two flops of the reset synchroniser with their tie cell, a buffer on each of
+BIAS_OK and SETTLED, and the six output gates. ``make HEADER=1`` (after ``rm build/seq/sulva_seq.spice``)
+builds the netlist with every other cell on ``vdds``, which a PMOS header (w=8u l=0.13u ng=4, gate on
+PD) feeds from VDD, with four sg13g2_decap_8 cells on it. In power-down ``vdds`` then collapses to
+about 8 mV and the cells behind it stop leaking.
+
+The default build leaves the header out and puts every cell on VDD, because the standby testbench
+with the header stops with "timestep too small" as BIAS_OK rises, at typical on the warm wake
+(design note "standby testbench stops as BIAS_OK rises behind the header"). The always-on set, the
+resets and the output gating are the same in both builds, so the header can go back in once the
+standby testbench runs with it.
 
 ``reset_n`` (PD low and POR_N high) clears the reset synchroniser directly. Everything behind the
 header is cleared by the synchroniser output ``reset_release``, which rises two clock edges after
@@ -134,8 +139,8 @@ synchronised flag has been high in a row and is cleared by the first low sample.
 Size and power-down current
 ---------------------------
 
-The gate netlist has 107 logic cells and the header transistor. Of the 23 flops
-(sg13g2_dfrbpq_1), 2 are always on. The figures below are transient averages of the sequencer's own supply in the seqleak
+The gate netlist has 109 logic cells, and the header build adds four decap cells and the header
+transistor. Of the 23 flops (sg13g2_dfrbpq_1), 2 are in the always-on set. The figures below are transient averages of the sequencer's own supply in the seqleak
 testbench (PD high, CLK running, a kit cell on each output on another supply), with the gate
 netlist as kit-cell transistors.
 
@@ -146,8 +151,9 @@ typical   0.0036 uA               8.4 mV         91 s
 fast_hot  0.109 uA                8.4 mV         108 s
 ========= ======================= ============== ============
 
-Both come from ``signoff sim signoff/sulva.toml seqleak``. The first cut without the header drew
-0.491 uA at fast_hot in the same testbench, and the w=8u header with decap cells 0.124 uA.
+Both come from ``signoff sim signoff/sulva.toml seqleak`` with the header build, at that time with
+a w=4u header, no decap cells and no input buffers. The default build without the header gave
+SEQLEAK_NOHEADER at fast_hot, and the first cut 0.491 uA.
 
 READY in the whole circuit
 --------------------------
@@ -155,17 +161,19 @@ READY in the whole circuit
 The macro testbench runs the core as transistors with the RTL in d_cosim: a supply ramp with PD high,
 a cold wake, 20 us of power-down, a warm wake and ten kicks. The PD-low deck
 (``benches/macro_pdlow.sp``) ramps the supply with PD low, so the first wake comes straight from
-power-up, and then gives two kicks. ready_margin_ns is READY's rise less the last entry of LINE into
-final +- 1 mV, for each wake. Every figure is from the schematic, with the first-cut amplifier.
+power-up, and then gives two kicks. The table gives ready_margin_ns in ns, READY's rise less the
+last entry of LINE into final +- 1 mV, for each wake. Every figure is from the schematic, with the
+first-cut amplifier, one run of ``signoff sim signoff/sulva.toml macro`` (or ``macro_pdlow``) a
+corner. The macro runs had AMP_MIN = 118, so READY now comes one edge (20 ns) later.
 
-=================== ==================== ==================== ==================
-Corner              macro, cold wake (ns) macro, warm wake (ns) PD-low deck (ns)
-=================== ==================== ==================== ==================
-typical             909                  1434                 PDLOW_TT
-slow_cold           260                  644                  PDLOW_SC
-fast_hot            1592                 1745                 PDLOW_FH
-ss, 1.32 V, -20 C   314                  399                  PDLOW_X
-=================== ==================== ==================== ==================
+=================== ========= ========= =========
+Corner              cold wake warm wake PD-low
+=================== ========= ========= =========
+typical             909       1434      PDLOW_TT
+slow_cold           260       644       PDLOW_SC
+fast_hot            1592      1745      PDLOW_FH
+ss, 1.32 V, -20 C   314       399       PDLOW_X
+=================== ========= ========= =========
 
 The kicks never dropped READY (kicks_met 10 of 10 at every corner). READY comes about 0.3 us after
 LINE at the tightest point, the cold wake at slow_cold, where the flag ends the amp step. On the

@@ -1,19 +1,25 @@
 #!/usr/bin/env tclsh
 # Yosys gate netlist to a SPICE subcircuit of sg13g2_stdcell instances
 #
-# usage: tclsh syn/v2spice.tcl NETLIST.v OUTPUT.spice
+# usage: tclsh syn/v2spice.tcl ?-header? NETLIST.v OUTPUT.spice
 # The kit cells' SPICE port order is read from
 # $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice.
-# Cells whose instance name starts with u_aon_ run from VDD; every other cell
-# runs from vdds, behind a PMOS header whose gate is the PD port.
+# With -header, cells whose instance name starts with u_aon_ run from VDD and
+# every other cell from vdds, behind a PMOS header whose gate is the PD port.
+# Without it every cell runs from VDD.
 
 proc fail {message} {
     puts stderr "v2spice: $message"
     exit 1
 }
 
+set with_header 0
+if {[lindex $argv 0] eq "-header"} {
+    set with_header 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 2} {
-    fail "usage: tclsh v2spice.tcl NETLIST.v OUTPUT.spice"
+    fail "usage: tclsh v2spice.tcl ?-header? NETLIST.v OUTPUT.spice"
 }
 lassign $argv netlist_file output_file
 if {![info exists env(PDK_ROOT)]} {
@@ -196,7 +202,7 @@ foreach item $instances {
         }
     }
     set line $name
-    set supply [expr {[string match u_aon_* $instance] ? "VDD" : "vdds"}]
+    set supply [expr {!$with_header || [string match u_aon_* $instance] ? "VDD" : "vdds"}]
     foreach pin $kit_pin_list {
         if {$pin eq "VDD"} {
             append line " $supply"
@@ -226,7 +232,7 @@ foreach port $ports {
         fail "port $port reaches no cell"
     }
 }
-if {![dict exists $reached PD]} {
+if {$with_header && ![dict exists $reached PD]} {
     fail "no port PD for the header gate"
 }
 
@@ -234,9 +240,11 @@ if {![dict exists $reached PD]} {
 # PD high turns the header off. The header is short-channel, because a longer
 # one has a lower threshold in this kit and leaks more, and wide enough that a
 # clock edge droops vdds by little; the decap cells hold vdds across the edge.
-lappend lines "xheader vdds PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1"
-foreach index {1 2 3 4} {
-    lappend lines "xdecap_vdds$index vdds VSS sg13g2_decap_8"
+if {$with_header} {
+    lappend lines "xheader vdds PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1"
+    foreach index {1 2 3 4} {
+        lappend lines "xdecap_vdds$index vdds VSS sg13g2_decap_8"
+    }
 }
 
 set channel [open $output_file w]

@@ -1,13 +1,28 @@
-# sulva_seq: standby testbench stops at the header
+# sulva_seq: standby testbench stops as BIAS_OK rises behind the header
 
-With the first header (w=8u l=0.13u ng=4, four sg13g2_decap_8 cells on vdds) the standby testbench
-stopped with "timestep too small, trouble with node tap" at fast_hot, 1.3127 us into the run, and at
-typical at 2.107 us, with ``tran 1n`` as well as with coarser steps. A hand run of the fast_hot deck that
+With the header on the sequencer (w=8u l=0.13u ng=4, four sg13g2_decap_8 cells on vdds) the standby
+testbench stopped with "timestep too small, trouble with node tap" at 1.3127 us at fast_hot and at
+2.107 us at typical, with ``tran 1n`` as well as with coarser steps. A hand run of the fast_hot deck that
 printed vdds, TAP, EN_BIAS and BIAS_OK showed vdds at 1.318 V and TAP steady, with BIAS_OK rising
-through 0.75 V at the last point. The same deck passed that point with the header replaced by 1 Ohm,
-with the settle detector still in place, and it failed the same way with the detector removed, with
-``.options rshunt=1e13`` and with ``gmin=1e-11``.
+through 0.75 V at the last point. BIAS_OK comes from a small inverter in sulva_bias, which also drives
+the start-up leg, and it went straight to the first synchroniser flop, which sits on vdds.
 
-**Fix.** The header is w=4u l=0.13u ng=2 and vdds has no decap cells. The fast_hot deck then ran
-past the failing point. The cause inside ngspice was not found, so the fix is a workaround and the
-standby testbench must be watched for the same failure when the netlist changes.
+Hand runs of the same deck at fast_hot:
+
+| Change | Result |
+|---|---|
+| header replaced by 1 Ohm | past 1.3127 us (stopped by hand at 1.47 us) |
+| settle detector removed | stopped at 1.3127 us |
+| ``.options rshunt=1e13``, or ``gmin=1e-11`` | stopped at 1.3127 us |
+| header w=4u, no decap cells | stopped at 5.2067 us, as BIAS_OK rose on the warm wake; vdds drooped to 1.078 V at clock edges |
+| header w=4u, no decap cells, ``method=trap`` | stopped at 1.3121 us |
+| w=8u header with decap cells, a kit buffer on VDD between BIAS_OK and the flop | past 1.3127 us (stopped by hand at 1.33 us) |
+
+**Attempt with buffers.** BIAS_OK and SETTLED now each pass an always-on kit buffer (u_aon_bias_buf,
+u_aon_settle_buf) before their synchronisers. With them the standby testbench at typical
+(``signoff sim signoff/sulva.toml standby --corner typical``) still stopped the same way at 5.2886 us,
+0.29 us into the warm wake.
+
+**Not fixed.** The default build leaves the header out (``make HEADER=1`` puts it in), so the standby
+testbench can run, and sequencer_leakage is missed again. The cause inside the simulation was not
+isolated.
