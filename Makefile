@@ -34,8 +34,8 @@ build/seq/stdcell_typ.lib:
 build/seq/sulva_seq.v: rtl/sulva_seq.sv syn/sulva_seq.ys build/seq/stdcell_typ.lib
 	yosys -q -l build/seq/yosys.log -s syn/sulva_seq.ys
 
-# HEADER=1 puts the sequencer behind its PMOS header (see the sequencer design note).
-HEADER ?= 0
+# HEADER=0 leaves out the PMOS header of the sequencer (see the sequencer design note).
+HEADER ?= 1
 build/seq/sulva_seq.spice: build/seq/sulva_seq.v syn/v2spice.tcl
 	tclsh syn/v2spice.tcl $(if $(filter 1,$(HEADER)),-header) build/seq/sulva_seq.v $@
 

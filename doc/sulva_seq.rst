@@ -111,16 +111,15 @@ watches BIAS_OK and so the clock runs in every awake step.
 
 The cells named ``u_aon_*`` are the always-on set: the clock stop and its inverter, the gate that
 makes ``reset_n``, the two flops of the reset synchroniser with their tie cell, a buffer on each of
-BIAS_OK and SETTLED, and the six output gates. ``make HEADER=1`` (after ``rm build/seq/sulva_seq.spice``)
-builds the netlist with every other cell on ``vdds``, which a PMOS header (w=8u l=0.13u ng=4, gate on
-PD) feeds from VDD, with four sg13g2_decap_8 cells on it. In power-down ``vdds`` then collapses to
-about 8 mV and the cells behind it stop leaking.
+BIAS_OK and SETTLED, and the six output gates. Every other cell runs from ``vdds``, which a PMOS
+header (w=8u l=0.13u ng=4, gate on PD) feeds from VDD, with four sg13g2_decap_8 cells on it. In
+power-down ``vdds`` collapses to about 8 mV and the cells behind it stop leaking.
 
-The default build leaves the header out and puts every cell on VDD, because the standby testbench
-with the header stops with "timestep too small" as BIAS_OK rises, at typical on the warm wake
-(design note "standby testbench stops as BIAS_OK rises behind the header"). The always-on set, the
-resets and the output gating are the same in both builds, so the header can go back in once the
-standby testbench runs with it.
+With the header the standby testbench stops with "timestep too small" as BIAS_OK rises on the warm
+wake at typical, while it runs through at fast_hot (design note "standby testbench stops as BIAS_OK
+rises behind the header"). ``make HEADER=0`` (after ``rm build/seq/sulva_seq.spice``) builds the
+netlist with every cell on VDD, for example to read the active power at typical, but that netlist
+leaks 0.79 uA at fast_hot.
 
 ``reset_n`` (PD low and POR_N high) clears the reset synchroniser directly. Everything behind the
 header is cleared by the synchroniser output ``reset_release``, which rises two clock edges after
@@ -139,21 +138,22 @@ synchronised flag has been high in a row and is cleared by the first low sample.
 Size and power-down current
 ---------------------------
 
-The gate netlist has 109 logic cells, and the header build adds four decap cells and the header
-transistor. Of the 23 flops (sg13g2_dfrbpq_1), 2 are in the always-on set. The figures below are transient averages of the sequencer's own supply in the seqleak
+The gate netlist has 109 logic cells, four decap cells and the header transistor. Of the 23 flops (sg13g2_dfrbpq_1), 2 are in the always-on set. The figures below are transient averages of the sequencer's own supply in the seqleak
 testbench (PD high, CLK running, a kit cell on each output on another supply), with the gate
 netlist as kit-cell transistors.
 
-========= ======================= ============== ============
-Corner    I(VDD), 0.5 to 1.5 us   vdds           CPU time
-========= ======================= ============== ============
-typical   0.0036 uA               8.4 mV         91 s
-fast_hot  0.109 uA                8.4 mV         108 s
-========= ======================= ============== ============
+========= ============================ ======================= ======= ========
+Corner    Netlist                      I(VDD), 0.5 to 1.5 us   vdds    CPU time
+========= ============================ ======================= ======= ========
+fast_hot  as built                     0.136 uA                16 mV   97 s
+fast_hot  w=4u header, no decap cells, 0.109 uA                8.4 mV  108 s
+          no input buffers
+typical   as the row above             0.0036 uA               8.4 mV  91 s
+fast_hot  no header (``HEADER=0``)     0.790 uA                        86 s
+========= ============================ ======================= ======= ========
 
-Both come from ``signoff sim signoff/sulva.toml seqleak`` with the header build, at that time with
-a w=4u header, no decap cells and no input buffers. The default build without the header gave
-SEQLEAK_NOHEADER at fast_hot, and the first cut 0.491 uA.
+Every row comes from ``signoff sim signoff/sulva.toml seqleak``. The first cut drew 0.491 uA at
+fast_hot in the same testbench.
 
 READY in the whole circuit
 --------------------------
@@ -169,10 +169,10 @@ corner. The macro runs had AMP_MIN = 118, so READY now comes one edge (20 ns) la
 =================== ========= ========= =========
 Corner              cold wake warm wake PD-low
 =================== ========= ========= =========
-typical             909       1434      PDLOW_TT
-slow_cold           260       644       PDLOW_SC
-fast_hot            1592      1745      PDLOW_FH
-ss, 1.32 V, -20 C   314       399       PDLOW_X
+typical             909       1434      937      
+slow_cold           260       644       260      
+fast_hot            1592      1745      1635     
+ss, 1.32 V, -20 C   314       399       269      
 =================== ========= ========= =========
 
 The kicks never dropped READY (kicks_met 10 of 10 at every corner). READY comes about 0.3 us after

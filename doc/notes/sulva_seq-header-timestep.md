@@ -23,6 +23,10 @@ u_aon_settle_buf) before their synchronisers. With them the standby testbench at
 (``signoff sim signoff/sulva.toml standby --corner typical``) still stopped the same way at 5.2886 us,
 0.29 us into the warm wake.
 
-**Not fixed.** The default build leaves the header out (``make HEADER=1`` puts it in), so the standby
-testbench can run, and sequencer_leakage is missed again. The cause inside the simulation was not
-isolated.
+At fast_hot the same netlist ran through (``signoff sim signoff/sulva.toml standby --corner
+fast_hot``): pd_current_ua = 0.475, active_uw = 436, READY at 7.651 us, 1819 CPU seconds.
+
+**Not fixed.** The standby testbench still stops at typical, so active_power and awake_line have no
+figure there. The build without the header (``make HEADER=0``) leaks 0.790 uA in the seqleak
+testbench at fast_hot, which would put the whole macro over 1 uA, so the header stays in by default.
+The cause inside the simulation was not isolated.
