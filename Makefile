@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice
+LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xschem/sulva_settle.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 DRAWN := build/layout/sulva_ota.gds build/layout/sulva_bias_sub.spice
 
@@ -36,7 +36,7 @@ build/seq/sulva_seq.v: rtl/sulva_seq.sv syn/sulva_seq.ys build/seq/stdcell_typ.l
 	yosys -q -l build/seq/yosys.log -s syn/sulva_seq.ys
 
 build/seq/sulva_seq.spice: build/seq/sulva_seq.v syn/v2spice.tcl
-	tclsh syn/v2spice.tcl build/seq/sulva_seq.v $@
+	tclsh syn/v2spice.tcl -header build/seq/sulva_seq.v $@
 
 # Icarus rejects the kit's specify blocks, so they are dropped from a copy of the cells.
 build/seq/sg13g2_stdcell_functional.v:
@@ -123,6 +123,7 @@ test: build rules
 	tclsh tests/run_measure.tcl
 	tclsh tests/run_samples.tcl
 	tclsh tests/run_headroom.tcl
+	tclsh tests/run_settle.tcl
 	tclsh tests/seq/run.tcl rtl gate
 
 check: test signoff

@@ -1,17 +1,25 @@
 #!/usr/bin/env tclsh
 # Yosys gate netlist to a SPICE subcircuit of sg13g2_stdcell instances
 #
-# usage: tclsh syn/v2spice.tcl NETLIST.v OUTPUT.spice
+# usage: tclsh syn/v2spice.tcl ?-header? NETLIST.v OUTPUT.spice
 # The kit cells' SPICE port order is read from
 # $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice.
+# With -header, cells whose instance name starts with u_aon_ run from VDD and
+# every other cell from vdds, behind a PMOS header whose gate is the PD port.
+# Without it every cell runs from VDD.
 
 proc fail {message} {
     puts stderr "v2spice: $message"
     exit 1
 }
 
+set with_header 0
+if {[lindex $argv 0] eq "-header"} {
+    set with_header 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 2} {
-    fail "usage: tclsh v2spice.tcl NETLIST.v OUTPUT.spice"
+    fail "usage: tclsh v2spice.tcl ?-header? NETLIST.v OUTPUT.spice"
 }
 lassign $argv netlist_file output_file
 if {![info exists env(PDK_ROOT)]} {
@@ -152,7 +160,7 @@ foreach {left right} $aliases {
 
 # SPICE node names
 set node_of [dict create]
-set node_used [dict create VDD - VSS -]
+set node_used [dict create VDD - VSS - vdds -]
 proc node {net} {
     global node_of node_used ports
     set net [resolve $net]
@@ -194,9 +202,12 @@ foreach item $instances {
         }
     }
     set line $name
+    set supply [expr {!$with_header || [string match u_aon_* $instance] ? "VDD" : "vdds"}]
     foreach pin $kit_pin_list {
-        if {$pin eq "VDD" || $pin eq "VSS"} {
-            append line " $pin"
+        if {$pin eq "VDD"} {
+            append line " $supply"
+        } elseif {$pin eq "VSS"} {
+            append line " VSS"
         } elseif {[dict exists $pins $pin] && [dict get $pins $pin] ne ""} {
             append line " [node [dict get $pins $pin]]"
         } elseif {[regexp {^(Q|Q_N|X|Y|Z|GCLK|L_HI|L_LO)$} $pin]} {
@@ -219,6 +230,20 @@ foreach line $lines {
 foreach port $ports {
     if {![dict exists $reached [node $port]]} {
         fail "port $port reaches no cell"
+    }
+}
+if {$with_header && ![dict exists $reached PD]} {
+    fail "no port PD for the header gate"
+}
+
+# header and decoupling of vdds
+# PD high turns the header off. The header is short-channel, because a longer
+# one has a lower threshold in this kit and leaks more, and wide enough that a
+# clock edge droops vdds by little; the decap cells hold vdds across the edge.
+if {$with_header} {
+    lappend lines "xheader vdds PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1"
+    foreach index {1 2 3 4} {
+        lappend lines "xdecap_vdds$index vdds VSS sg13g2_decap_8"
     }
 }
 
