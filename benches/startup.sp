@@ -34,13 +34,13 @@ cota_out ota_out 0 100p
 
 .control
 set num_threads=1
-save v(xota.tm1) v(vdd) v(en) v(rel) v(bias_ok) v(por_n) v(vbn) v(vbnc) v(vbp) i(vdd) @n.xota.xmt1.nsg13_lv_nmos[ids] @n.xota.xmt2.nsg13_lv_pmos[ids] @n.xbias.xmn_core1.nsg13_lv_nmos[ids]
+save v(xota.tm1) v(vdd) v(en) v(rel) v(bias_ok) v(por_n) v(vbn) v(vbnc) v(vbp) i(vdd) i(vload) @n.xbias.xmn_core1.nsg13_lv_nmos[ids]
 
 * supply ramp with EN high, then power-down and EN release
 tran 2n 34u
 let core = @n.xbias.xmn_core1.nsg13_lv_nmos[ids]
-let leg_n = @n.xota.xmt1.nsg13_lv_nmos[ids]
-let leg_p = @n.xota.xmt2.nsg13_lv_pmos[ids]
+* The amplifier is simulated as drawn, so its legs are read as its own supply current.
+let leg = -i(vload)
 let vsup = v(vdd)[length(v(vdd)) - 1]
 let half = vsup / 2
 
@@ -70,8 +70,7 @@ meas tran vbn_run find v(vbn) at=9.9u
 meas tran vbnc_run find v(vbnc) at=9.9u
 meas tran vbp_run find v(vbp) at=9.9u
 meas tran mirror_drain find v(xota.tm1) at=9.9u
-meas tran leg_n_run find leg_n at=9.9u
-meas tran leg_p_run find leg_p at=9.9u
+meas tran leg_run find leg at=9.9u
 let measured = (core_final gt 0) + (por_time gt 0) + (por_supply gt 0) + (ramp_hit gt 0)
 let measured = measured + (wake_hit gt 0) + (ok_hit gt 0) + (pd_avg lt 0)
 
@@ -89,11 +88,9 @@ let drift_vbn_mv = 1e3 * (vbn_late - vbn_held)
 let drift_vbnc_mv = 1e3 * (vbnc_late - vbnc_held)
 let drift_vbp_mv = 1e3 * (vbp_late - vbp_held)
 let por_ramp_us = 1e6 * por_time
-let leg_n_units = leg_n_run / (6 * core_final)
-let leg_p_units = abs(leg_p_run) / (40 * core_final)
+let amp_units = leg_run / core_final
 set mirror_drain_v = "$&mirror_drain"
-set leg_n_units = "$&leg_n_units"
-set leg_p_units = "$&leg_p_units"
+set amp_units = "$&amp_units"
 set first_measured = "$&measured"
 set start_ramp_us = "$&start_ramp"
 set start_pd_us = "$&start_pd"
@@ -121,29 +118,19 @@ tran 2n 10u
 let half = $supply / 2
 let cold_por = -1
 let cold_supply = -1
-let leg_n_final = -1
-let leg_p_final = -1
-let cold_n = -1
-let cold_p = -1
+let leg_final = -1
+let cold_leg = -1
 meas tran cold_por when v(por_n)=$&half rise=1
 meas tran cold_supply find v(vdd) when v(por_n)=$&half rise=1
-let leg_n = @n.xota.xmt1.nsg13_lv_nmos[ids]
-let leg_p = @n.xota.xmt2.nsg13_lv_pmos[ids]
-meas tran leg_n_final find leg_n at=9.9u
-meas tran leg_p_final find leg_p at=9.9u
-let error_n = abs(leg_n / leg_n_final - 1)
-let error_p = abs(leg_p / leg_p_final - 1)
-meas tran cold_n when error_n=0.05 fall=last from=5u to=9.9u
-meas tran cold_p when error_p=0.05 fall=last from=5u to=9.9u
-let measured = $first_measured + (cold_por gt 0) + (cold_supply gt 0) + (leg_n_final gt 0)
-let measured = measured + (abs(leg_p_final) gt 0) + (cold_n gt 0) + (cold_p gt 0)
+let leg = -i(vload)
+meas tran leg_final find leg at=9.9u
+let error_leg = abs(leg / leg_final - 1)
+meas tran cold_leg when error_leg=0.05 fall=last from=5u to=9.9u
+let measured = $first_measured + (cold_por gt 0) + (cold_supply gt 0) + (leg_final gt 0) + (cold_leg gt 0)
 
 * figures
-if measured = 13
-  let start_cold_us = 1e6 * (cold_n - 5u)
-  if cold_p gt cold_n
-    let start_cold_us = 1e6 * (cold_p - 5u)
-  end
+if measured = 11
+  let start_cold_us = 1e6 * (cold_leg - 5u)
   let start_us = $start_ramp_us
   if $start_pd_us gt start_us
     let start_us = $start_pd_us
@@ -171,14 +158,13 @@ if measured = 13
   echo "vbnc_v = $vbnc_v"
   echo "vbp_v = $vbp_v"
   echo "mirror_drain_v = $mirror_drain_v"
-  echo "leg_n_units = $leg_n_units"
-  echo "leg_p_units = $leg_p_units"
+  echo "amp_units = $amp_units"
   echo "pd_current_ua = $pd_current_ua"
   echo "drift_vbn_mv = $drift_vbn_mv"
   echo "drift_vbnc_mv = $drift_vbnc_mv"
   echo "drift_vbp_mv = $drift_vbp_mv"
 else
-  echo "startup bench: $&measured of 13 measures ran"
+  echo "startup bench: $&measured of 11 measures ran"
 end
 rusage time
 .endc
