@@ -112,7 +112,7 @@ crossings: build
 	{ signoff sim $(CONFIG) loop headroom --corner fast_hot --at vdd=1.08 --samples 0; \
 	  signoff sim $(CONFIG) loop headroom --corner slow_cold --at temp=85 --samples 0; \
 	  signoff sim $(CONFIG) macro startup --corner slow_cold --at vdd=1.32 --samples 0; \
-	  signoff sim $(PASSIVES) $(BENCHES) --samples 0; } 2>&1 | tee runs/crossings.log
+	  signoff sim $(PASSIVES) loop startup settle macro --samples 0; } 2>&1 | tee runs/crossings.log
 
 # fixed-seed mismatch: offset at typical, wake and loop at slow_cold, every sample recorded
 mc: build

@@ -21,7 +21,9 @@ let dc_gain_db = loop_db[0]
 meas ac unity when loop_db=0 fall=1
 meas ac phase_at_unity find loop_phase at=unity
 let ugf_mhz = unity / 1meg
-let phase_margin_deg = 180 + phase_at_unity
+* A loop that has turned past -360 degrees reads as a positive phase, so it is folded back first.
+let phase_folded = phase_at_unity - 360 * ceil(phase_at_unity / 360)
+let phase_margin_deg = 180 + phase_folded
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
