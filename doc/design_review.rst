@@ -150,8 +150,8 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C11
      - The standby bench takes about 800 CPU seconds a corner.
      - medium
-     - Shorter run, only the needed nodes saved.
-     - CPU time of each bench, printed by CI
+     - Still open. The standby bench on the netlist with the sequencer's header took 1819 CPU seconds at fast_hot and stops with 'timestep too small' at typical (failure notes of the sequencer).
+     - CPU time of each bench, printed by CI; active_power and awake_line on the pending list
    * - C12
      - The Cc2 doublet cannot reach its target by Rc2 alone, because the mid-node impedance is 0.72/gm1.
      - high

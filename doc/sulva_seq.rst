@@ -102,6 +102,11 @@ The crossing is not covered by 30%. READY was still valid there, 399 ns after LI
 because the flag held it. These runs had AMP_MIN = 118, so READY came one edge earlier than it will
 now. AMP_MIN must be set again from the slowest warm wake once the amplifier changes.
 
+The amplifier has since changed. Its slowest warm wake is now 0.413 us at slow_cold (``signoff sim
+signoff/sulva.toml macro --corner slow_cold --schematic``), which gives 15 by the same rule. AMP_MIN
+stays at 119 in this version, so READY rises about 2.1 us later than the rule asks, because the lower
+count has not yet been run at the corners and crossings.
+
 Clock, header and resets
 ------------------------
 

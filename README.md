@@ -14,8 +14,9 @@ The amplifier is a three-stage class-AB op-amp with reverse-nested indirect comp
             |   fbr <-- Rc2 -- Cc2 -- LINE                              |
             | sulva_bias: beta multiplier, start-up, POR, bias_ok,      |
             |             held bias lines --> gated cascode tails       |
+            | sulva_settle: LINE against TAP, +-20 mV window            |
  PD, CLK -->| sulva_seq: clock stop gate, wake sequencer --> en_bias,   |
-            |            rel_bias, out_en, rel_amp                      |--> READY
+            |            rel_bias, en_settle, out_en, rel_amp           |--> READY
             +-------------------------------------------------------------+
 ```
 
@@ -28,58 +29,67 @@ The amplifier is a three-stage class-AB op-amp with reverse-nested indirect comp
 | TAP | analog input | 0.75 V | reference tap, source impedance up to 20 kOhm |
 | LINE | analog output | 0.75 V | ADC reference line, 100 pF |
 | PD | logic input | VDD | power-down, active high, asynchronous to CLK |
-| CLK | logic input | VDD | 50 MHz, free-running, also during power-down |
-| READY | logic output | VDD | high once the line is valid |
+| CLK | logic input | VDD | 50 MHz, free-running while awake; stopped inside the macro in power-down |
+| READY | logic output | VDD | rises once LINE has settled within 1 mV after a wake and stays high until PD or a loss of bias; kicks do not drop it |
 
 ## Results
 
-Every figure below is from the schematic (transistors of the kit, no layout yet). The three corners come from one run of `make corners` (runs/corners.log), and the offset sigma from `make mc` (runs/mc.log, 30 fixed-seed mismatch samples at typical). Nothing here is from an extracted layout or from the model, because neither is built yet. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C). A limit marked "stretch" is the specification's stretch goal and gates nothing.
+The figures below are from the schematic (kit transistors, estimated wire loads), taken with `signoff sim` one bench at a time after the last change to the circuits, except where a row names the drawn core. The extracted figures come from the drawn core's own configuration (signoff/sulva_ota.toml). Nothing is from the model, which is not built yet. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C). A limit marked "stretch" gates nothing. The sign-off table of the last clean-clone CI run is runs/signoff.md.
 
-| Figure | Limit | typical | slow_cold | fast_hot | Status |
+| Figure (bench) | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| DC gain (loop) | at least 70 dB | 90.6 dB | 93.0 dB | 85.5 dB | met |
-| Phase margin (loop) | at least 60 deg | 73.9 deg | 79.1 deg | 65.2 deg | met |
-| Unity-gain frequency (loop) | project figure | 3.9 MHz | 2.9 MHz | 5.0 MHz | printed |
-| Wake, PD fall to LINE within 1 mV (macro) | at most 2 us | 1.191 us | 1.997 us | 0.880 us | met, 3 ns to spare at slow_cold |
-| Wake, stretch (macro) | at most 1 us, stretch | 1.191 us | 1.997 us | 0.880 us | missed |
-| Kick recovery (macro) | at most 300 ns | 195 ns | 220 ns | 174 ns | met |
-| Kicks met (macro, function rows) | 10 of 10 | 10 | 10 | 10 | met |
-| READY margin, both wakes (macro, project row) | at least 0 ns | 53 ns | -1439 ns | 737 ns | missed at slow_cold (cold wake) |
-| LINE excursion after rel_amp, warm wake (macro) | project figure (plan: 5 mV) | 70 mV | 42 mV | 67 mV | printed, above the plan's figure |
-| Offset sigma (offset, 30 samples) | at most 3 mV | 2.19 mV | - | - | met |
-| Offset, nominal sample (offset) | project figure | 0.14 mV | 0.07 mV | 0.24 mV | printed |
-| Line noise at 100 kHz (noise) | at most 50 nV/rtHz, stretch | 34.9 | 34.1 | 35.6 | met |
-| Power-down current (standby) | at most 1 uA at fast_hot | 0.054 uA | 0.031 uA | 0.789 uA | met |
-| Sequencer share of it (seqleak, project row) | at most 0.3 uA at fast_hot | 0.013 uA | 0.001 uA | 0.490 uA | missed |
-| Active power (standby) | at most 800 uW at typical | 241 uW | 147 uW | 384 uW | met |
-| LINE against the tap when awake (standby, project row) | at most 1 mV | 0.14 mV | 0.01 mV | 0.24 mV | met |
-| Bias start-up (startup) | at most 2 us | 1.58 us | 1.73 us | 1.39 us | met |
-| Least saturation margin (headroom, project row) | at least 0 mV | -58 mV | -44 mV | -78 mV | missed by the stage-2 tail |
+| DC gain (loop, schematic) | at least 70 dB | 96.1 dB | 100.3 dB | 89.3 dB | met |
+| DC gain (loop, extracted core) | at least 70 dB | 96.0 dB | 100.4 dB | 89.7 dB | met |
+| Phase margin (loop, schematic) | at least 60 deg | 76.5 deg | 80.9 deg | 69.6 deg | met |
+| Phase margin (loop, extracted core) | at least 60 deg | 78.1 deg | 82.0 deg | 71.3 deg | met |
+| Phase margin and gain at ff, 1.08 V, 85 C (loop, extracted core) | 60 deg, 70 dB | | | 68.7 deg, 74.3 dB | met |
+| Unity-gain frequency (loop, schematic) | project figure | 3.1 MHz | 2.4 MHz | 4.0 MHz | below the plan's 5 MHz |
+| Warm wake, PD fall to LINE within 1 mV (macro) | at most 2 us | 0.368 us | 0.413 us | 0.366 us | met, and the 1 us stretch too |
+| Warm wake at ss, 1.32 V, -20 C (macro) | at most 2 us | | 0.402 us | | met |
+| Kick recovery (macro) | at most 300 ns | 154 ns | 188 ns | 129 ns | met |
+| Kicks met (macro) | 10 of 10 | 10 | 10 | 10 | met |
+| READY margin, cold and warm wake (macro) | at least 0 ns | 1653 ns | 1255 ns | 1886 ns | met |
+| READY margin after a power-up with PD low (macro_pdlow) | at least 0 ns | 1632 ns | 1258 ns | 1331 ns | met |
+| LINE excursion on the warm wake (macro) | at most 5 mV | 11.8 mV | 10.0 mV | 8.9 mV | missed |
+| Doublets over fu, Cc1 and Cc2 (doublet) | above 1.0 | 1.45, 1.18 | 1.53, 1.13 | 1.50, 1.31 | met |
+| Least saturation margin (headroom) | at least 0 mV | -58 mV | -44 mV | -78 mV | missed by the stage-2 tail |
+| Bias start-up (startup) | at most 2 us | | 0.96 us | | met; 0.81 us at ss, 1.32 V, -20 C |
+| Settle window (settle) | 10 to 40 mV each side | +-26 mV | +20.6/-21.8 mV | +33.1/-31.9 mV | met |
+| Settle delay for 5 mV overdrive (settle) | at most 100 ns | 51 ns | 55 ns | 50 ns | met |
+| Power-down current (standby) | at most 1 uA at fast_hot | | | 0.475 uA | met |
+| Sequencer share of it (seqleak) | at most 0.3 uA at fast_hot | | | 0.136 uA | met |
+| Active power (standby) | at most 800 uW at typical | no figure | | 436 uW | the standby bench stops at typical |
 
-What is missed or not built yet is listed, with its reason, in signoff/pending, which CI prints. The model, the sequencer's place and route, the drawn core with its extraction, the planted faults, the datasheet and the 1 ms sleep case are not built yet.
+The offset sigma (2.85 mV of 3 mV, 30 samples) and the line noise (35.8 nV/rtHz at typical) come from the amplifier's design runs listed in its design note. Every run above is named in the design notes of its block (doc/). What is missed or not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Getting started
 
-Two commands set up a fresh machine and run the work. The main job runs the macro bench as transistors at typical:
+Two commands set up a fresh machine and run the work. The main job runs the macro bench as transistors at typical (about 5 minutes):
 
     make sim
 
-The tests are the own measurement tests, the sequencer's Icarus tests and the whole sign-off. CI (.ci/run) installs what is missing and calls this same command:
+The tests are the own measurement tests, the own layout-rule measure, the sequencer's Icarus tests and the whole sign-off. CI (.ci/run) installs the distribution packages that it uses (make, Tcl, patch, Python) and calls this same command:
 
     make check
 
-The project needs the tools of the chip machine on its PATH: ngspice 45 with XSPICE and d_cosim, xschem, Yosys, Icarus Verilog, Tcl, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off: `.ci/run` on a clean clone of this version ends SIGNOFF OPEN, with 11 of the 20 items of its spec check passed and every failed item on the pending list.
+The project needs the tools of the chip machine on its PATH, which no package provides: ngspice 45 with XSPICE and d_cosim, xschem, Yosys, Icarus Verilog, Magic, KLayout, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under PDK_ROOT and a Python with the klayout module in PYTHON_EXE. CI stops with a message that names any of them that is missing. The clone must sit beside the folder shared/ of the project (../shared), whose locked files `signoff` compares with the copies in signoff/.
 
-Other targets: `make corners` runs every bench at the three corners and `make mc` the 30-sample mismatch run of the offset bench, each writing its log under runs/. `make test` runs the own tests alone.
+`signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off.
+
+Other targets: `make corners` runs every bench at the three corners, `make crossings` the crossing points and the passives against the transistors (crossings/passives.toml), and `make mc` the mismatch runs (offset at typical over 30 samples, macro and loop at slow_cold over 10), each writing its log under runs/. `make layout lvs pex rules` draws the core, checks it and runs the own LU.b and wide-metal measure. `make test` runs the own tests alone.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics sulva_ota and sulva_bias with their symbols, and the scripts that write them |
+| xschem/ | leaf schematics sulva_ota, sulva_bias and sulva_settle with their symbols, and the scripts that write them |
+| layout/ | the Magic script that draws sulva_ota, the kit passives through KLayout, the own rule measure |
 | spice/ | hand-written levels above: sulva_core (leaves and control-line drivers) and sulva (core and sequencer gates) |
 | rtl/, syn/ | the sequencer in SystemVerilog, its Yosys script and the gate-to-SPICE script |
 | benches/ | ngspice decks, one per analysis, and the shared measure and fixture includes |
-| tests/ | known-answer tests of the wake and kick measures (tests/cases) and the sequencer's Icarus test |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | known-answer tests of the own measures (inputs in tests/cases), the sequencer's Icarus test and the planted faults (tests/faults) |
+| tools/ | the per-sample collector of the mismatch runs |
+| crossings/ | the configuration of the passives-against-transistors runs, outside CI |
+| runs/ | logs of the recorded runs |
+| signoff/ | the sign-off configurations (sulva.toml, sulva_ota.toml for the drawn core), the locked limits and the pending list |
 | doc/ | design notes of each block, the design review table, and doc/notes with each design failure |
