@@ -109,20 +109,23 @@ corners: build
 # crossings of the specification's ranges, and the passives against the transistors
 crossings: build
 	mkdir -p runs
-	{ signoff sim $(CONFIG) loop headroom --corner fast_hot --at vdd=1.08 --samples 0; \
-	  signoff sim $(CONFIG) loop headroom --corner slow_cold --at temp=85 --samples 0; \
-	  signoff sim $(CONFIG) macro startup --corner slow_cold --at vdd=1.32 --samples 0; \
-	  signoff sim $(PASSIVES) loop startup settle macro --samples 0; } 2>&1 | tee runs/crossings.log
+	{ status=0; \
+	  signoff sim $(CONFIG) loop headroom --corner fast_hot --at vdd=1.08 --samples 0 || status=1; \
+	  signoff sim $(CONFIG) loop headroom --corner slow_cold --at temp=85 --samples 0 || status=1; \
+	  signoff sim $(CONFIG) macro startup --corner slow_cold --at vdd=1.32 --samples 0 || status=1; \
+	  signoff sim $(PASSIVES) loop startup settle macro --samples 0 || status=1; \
+	  exit $$status; } 2>&1 | tee runs/crossings.log
 
 # fixed-seed mismatch: offset at typical, wake and loop at slow_cold, every sample recorded
 mc: build
 	mkdir -p runs
-	{ signoff sim $(CONFIG) offset --corner typical --samples 30 --out build/mc/offset; \
-	  signoff sim $(CONFIG) macro loop --corner slow_cold --samples 10 --out build/mc/slow_cold; \
-	  tclsh tools/samples.tcl build/mc/offset/spec offset.offset_mv; \
+	{ status=0; \
+	  signoff sim $(CONFIG) offset --corner typical --samples 30 --out build/mc/offset || status=1; \
+	  signoff sim $(CONFIG) macro loop --corner slow_cold --samples 10 --out build/mc/slow_cold || status=1; \
+	  tclsh tools/samples.tcl build/mc/offset/spec offset.offset_mv || status=1; \
 	  tclsh tools/samples.tcl build/mc/slow_cold/spec macro.wake_us macro.ready_margin_ns \
-	    macro.ready_margin_cold_ns macro.excursion_warm_mv macro.kick_ns loop.dc_gain_db loop.phase_margin_deg; \
-	  } 2>&1 | tee runs/mc.log
+	    macro.ready_margin_cold_ns macro.excursion_warm_mv macro.kick_ns loop.dc_gain_db loop.phase_margin_deg || status=1; \
+	  exit $$status; } 2>&1 | tee runs/mc.log
 
 # own tests: measures, the own layout rules and the sequencer
 test: build rules

@@ -64,7 +64,7 @@ The offset sigma (2.85 mV of 3 mV, 30 samples) and the line noise (35.8 nV/rtHz 
 
 ## Getting started
 
-Two commands set up a fresh machine and run the work. The main job runs the macro bench as transistors at typical (about 5 minutes):
+Two commands set up a fresh machine and run the work. The main job runs the macro bench as transistors at typical (about 5 minutes). It exits non-zero while a row of that bench is missed at typical, which in this version is the warm-wake excursion:
 
     make sim
 
