@@ -7,7 +7,7 @@ lbreak line sense 1e9
 cinject sense inject 1
 vinject inject 0 dc 0 ac 0
 
-xcore vdd 0 tap line sense en_bias rel_bias out_en rel_amp por_n bias_ok sulva_core
+xcore vdd 0 tap line sense en_bias rel_bias out_en rel_amp por_n bias_ok en_settle settled sulva_core
 
 * AC grounds on d1 and n2, open at DC and cut in by their resistors
 * With both grounded no loop closes, so each injection sees the bare branch. i(vd1) is the

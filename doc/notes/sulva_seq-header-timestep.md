@@ -30,3 +30,6 @@ fast_hot``): pd_current_ua = 0.475, active_uw = 436, READY at 7.651 us, 1819 CPU
 figure there. The netlist without the header (syn/v2spice.tcl without ``-header``) leaks 0.790 uA in the
 seqleak testbench at fast_hot, which would put the whole macro over 1 uA, so the header stays in.
 The cause inside the simulation was not isolated.
+
+In the clean-clone CI run of the merged macro (the redesigned amplifier, its estimated wire loads and this header) the standby testbench ran through at typical (active_uw = 278.0, line_awake_error_mv = 0.069) and at fast_hot (pd_current_ua = 0.551), and stopped at slow_cold with 'timestep too small' at node tap, 1.34 us into the run. The awake_line row stays on the pending list for slow_cold.
+
