@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xschem/sulva_settle.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
-DRAWN := build/layout/sulva_ota.gds build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice
+DRAWN := build/layout/sulva_ota.gds build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 
 .PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture
 all: build
@@ -68,13 +68,13 @@ build/layout/sulva_ota_nowire.spice: build/xschem/sulva_ota.spice
 	mkdir -p build/layout
 	sed -e '/^CW/d' $< > $@
 
-# the bias block as a subcircuit, for the loop bench on the drawn core
-build/layout/sulva_bias_sub.spice: build/xschem/sulva_bias.spice
+# the undrawn leaves as subcircuits, for the loop bench on the drawn core
+build/layout/%_sub.spice: build/xschem/%.spice
 	mkdir -p build/layout
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # KLayout DRC on one thread, then the match and extraction through signoff
-lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice
+lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 	rm -rf build/layout/drc
 	python3 $(RUN_DRC) --path=$(OTA_GDS) --topcell=sulva_ota --run_dir=build/layout/drc \
 		--mp=1 --density_thr=1 --no_density > build/layout/drc.log 2>&1 || true
