@@ -34,33 +34,35 @@ The amplifier is a three-stage class-AB op-amp with reverse-nested indirect comp
 
 ## Results
 
-The figures below are from the schematic (kit transistors, estimated wire loads), taken with `signoff sim` one bench at a time after the last change to the circuits, except where a row names the drawn core. The extracted figures come from the drawn core's own configuration (signoff/sulva_ota.toml). Nothing is from the model, which is not built yet. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C). A limit marked "stretch" gates nothing. The sign-off table of the last clean-clone CI run is runs/signoff.md.
+The sign-off table of the last clean-clone CI run is runs/signoff.md, written by `signoff run signoff/sulva.toml` (schematic of every block, with estimated wire loads, at typical, slow_cold and fast_hot and at the crossing rows). The main figures from it are below, as the worst corner and the range over the corners. The drawn core is judged apart by `signoff run signoff/sulva_ota.toml`, on the extracted netlist. Nothing is from the model, which is not built yet. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C). A limit marked "stretch" gates nothing.
 
-| Figure (bench) | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| DC gain (loop, schematic) | at least 70 dB | 96.1 dB | 100.3 dB | 89.3 dB | met |
-| DC gain (loop, extracted core) | at least 70 dB | 96.0 dB | 100.4 dB | 89.7 dB | met |
-| Phase margin (loop, schematic) | at least 60 deg | 76.5 deg | 80.9 deg | 69.6 deg | met |
-| Phase margin (loop, extracted core) | at least 60 deg | 78.1 deg | 82.0 deg | 71.3 deg | met |
-| Phase margin and gain at ff, 1.08 V, 85 C (loop, extracted core) | 60 deg, 70 dB | | | 68.7 deg, 74.3 dB | met |
-| Unity-gain frequency (loop, schematic) | project figure | 3.1 MHz | 2.4 MHz | 4.0 MHz | below the plan's 5 MHz |
-| Warm wake, PD fall to LINE within 1 mV (macro) | at most 2 us | 0.368 us | 0.413 us | 0.366 us | met, and the 1 us stretch too |
-| Warm wake at ss, 1.32 V, -20 C (macro) | at most 2 us | | 0.402 us | | met |
-| Kick recovery (macro) | at most 300 ns | 154 ns | 188 ns | 129 ns | met |
-| Kicks met (macro) | 10 of 10 | 10 | 10 | 10 | met |
-| READY margin, cold and warm wake (macro) | at least 0 ns | 1653 ns | 1255 ns | 1886 ns | met |
-| READY margin after a power-up with PD low (macro_pdlow) | at least 0 ns | 1632 ns | 1258 ns | 1331 ns | met |
-| LINE excursion on the warm wake (macro) | at most 5 mV | 11.8 mV | 10.0 mV | 8.9 mV | missed |
-| Doublets over fu, Cc1 and Cc2 (doublet) | above 1.0 | 1.45, 1.18 | 1.53, 1.13 | 1.50, 1.31 | met |
-| Least saturation margin (headroom) | at least 0 mV | -58 mV | -44 mV | -78 mV | missed by the stage-2 tail |
-| Bias start-up (startup) | at most 2 us | | 0.96 us | | met; 0.81 us at ss, 1.32 V, -20 C |
-| Settle window (settle) | 10 to 40 mV each side | +-26 mV | +20.6/-21.8 mV | +33.1/-31.9 mV | met |
-| Settle delay for 5 mV overdrive (settle) | at most 100 ns | 51 ns | 55 ns | 50 ns | met |
-| Power-down current (standby) | at most 1 uA at fast_hot | | | 0.475 uA | met |
-| Sequencer share of it (seqleak) | at most 0.3 uA at fast_hot | | | 0.136 uA | met |
-| Active power (standby) | at most 800 uW at typical | no figure | | 436 uW | the standby bench stops at typical |
+| Figure (bench) | Limit | Worst (corner) | Range over the corners | Status |
+|---|---|---|---|---|
+| DC gain (loop) | at least 70 dB | 89.6 dB (fast_hot) | 89.6 to 100.4 dB | met |
+| Phase margin (loop) | at least 60 deg | 69.1 deg (fast_hot) | 69.1 to 80.7 deg | met |
+| Phase margin and gain at ff, 1.08 V, 85 C (loop) | 60 deg, 70 dB | 68.0 deg, 74.3 dB | | met |
+| Gain at ss, 1.08 V, 85 C (loop) | at least 70 dB | 77.2 dB | | met |
+| Warm wake, PD fall to LINE within 1 mV (macro) | at most 2 us, stretch 1 us | 0.414 us (slow_cold) | 0.366 to 0.414 us | met, stretch met |
+| Warm wake at ss, 1.32 V, -20 C (macro) | at most 2 us | 0.402 us | | met |
+| Kick recovery (macro) | at most 300 ns | 188 ns (slow_cold) | 129 to 188 ns | met |
+| Kicks met (macro) | 10 of 10 | 10 | | met |
+| READY margin, cold and warm wakes (macro) | at least 0 ns | 1256 ns (slow_cold) | 1256 to 1886 ns | met |
+| READY margin after a power-up with PD low (macro_pdlow) | at least 0 ns | 1258 ns (slow_cold) | 1258 to 1633 ns | met |
+| LINE excursion on the warm wake (macro, project row) | at most 5 mV | 11.9 mV (typical) | 9.0 to 11.9 mV | missed |
+| n1 at out_en (macro, project row) | at most 5 mV | 4.2 mV (fast_hot) | 1.2 to 4.2 mV | met |
+| Doublets over fu, Cc1 and Cc2 (doublet, project rows) | above 1.0 | 1.49 and 1.12 | | met |
+| Least saturation margin (headroom, project row) | at least 0 mV | -77.7 mV (fast_hot) | -77.7 to -43.7 mV | missed by the stage-2 tail |
+| Offset sigma, 30 samples at typical (offset) | at most 3 mV | 2.46 mV | | met |
+| Line noise at 100 kHz (noise) | at most 50 nV/rtHz, stretch | 36.3 (fast_hot) | 34.2 to 36.3 | met |
+| Bias start-up (startup) | at most 2 us | 1.998 us (typical) | 0.92 to 1.998 us | met, by 2 ns |
+| Settle window edges (settle) | 10 to 40 mV each side | +33.1 / -31.9 mV (fast_hot) | | met |
+| Settle delay, 5 mV overdrive (settle) | at most 100 ns | 54.7 ns (slow_cold) | | met |
+| Power-down current at fast_hot (standby) | at most 1 uA | 0.551 uA | | met |
+| Sequencer share of it (seqleak) | at most 0.3 uA | 0.136 uA | | met |
+| Active power at typical (standby) | at most 800 uW | 278 uW | | met |
+| LINE against the tap when awake (standby) | at most 1 mV | no figure at slow_cold | 0.07 to 0.14 mV | the bench stops at slow_cold |
 
-The offset sigma (2.85 mV of 3 mV, 30 samples) and the line noise (35.8 nV/rtHz at typical) come from the amplifier's design runs listed in its design note. Every run above is named in the design notes of its block (doc/). What is missed or not built yet is listed with its reason in signoff/pending, which CI prints.
+On the drawn core (extracted, signoff/sulva_ota.toml): DRC and LVS pass, the area is 24,297 um2, and the loop reads 96.2 dB and 77.9 degrees at typical, with at least 60 degrees at every corner and at ff, 1.08 V. The macro bench does not yet settle on the extracted core, so the models configuration still simulates the schematic (see the design-failure note on the extracted macro). The recorded runs outside CI are runs/mc.log (`make mc`: 10 mismatch samples of the macro and the loop at slow_cold, the offset over 30) and runs/crossings.log (`make crossings`, with the passives against the transistors). What is missed or not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Getting started
 
@@ -74,7 +76,7 @@ The tests are the own measurement tests, the own layout-rule measure, the sequen
 
 The project needs the tools of the chip machine on its PATH, which no package provides: ngspice 45 with XSPICE and d_cosim, xschem, Yosys, Icarus Verilog, Magic, KLayout, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under PDK_ROOT and a Python with the klayout module in PYTHON_EXE. CI stops with a message that names any of them that is missing. The clone must sit beside the folder shared/ of the project (../shared), whose locked files `signoff` compares with the copies in signoff/.
 
-`signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off.
+`signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off: `.ci/run` on a clean clone of this version (commit 4b49a30, about 38 minutes on 8 cores) ends SIGNOFF OPEN for sulva, with 26 of the 35 items of its spec check passed and every failed item on the pending list, and SIGNOFF PASS for the drawn core sulva_ota.
 
 Other targets: `make corners` runs every bench at the three corners, `make crossings` the crossing points and the passives against the transistors (crossings/passives.toml), and `make mc` the mismatch runs (offset at typical over 30 samples, macro and loop at slow_cold over 10), each writing its log under runs/. `make layout lvs pex rules` draws the core, checks it and runs the own LU.b and wide-metal measure. `make test` runs the own tests alone.
 
