@@ -74,7 +74,7 @@ build/layout/%_sub.spice: build/xschem/%.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 # KLayout DRC on one thread, then the match and extraction through signoff
-lvs: $(OTA_GDS) build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
+lvs: $(DRAWN)
 	rm -rf build/layout/drc
 	python3 $(RUN_DRC) --path=$(OTA_GDS) --topcell=sulva_ota --run_dir=build/layout/drc \
 		--mp=1 --density_thr=1 --no_density > build/layout/drc.log 2>&1 || true

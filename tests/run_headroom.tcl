@@ -20,17 +20,7 @@ proc figure {output name} {
     return none
 }
 
-set passed 0
-set failed 0
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "ok   $name"
-        incr ::passed
-    } else {
-        puts "FAIL $name"
-        incr ::failed
-    }
-}
+source [file join $root tests check.tcl]
 
 # the pair's second piece is the worse one, and the stage-2 tail the worst role
 lassign [run cells.spice run.log] status output

@@ -12,17 +12,7 @@ proc run {args} {
     return [list $status $output]
 }
 
-set passed 0
-set failed 0
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "ok   $name"
-        incr ::passed
-    } else {
-        puts "FAIL $name"
-        incr ::failed
-    }
-}
+source [file join $root tests check.tcl]
 
 # every sample in numeric order, last figure of each log
 lassign [run tests/cases/samples_good loop.dc_gain_db loop.phase_margin_deg] status output
