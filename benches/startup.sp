@@ -32,9 +32,20 @@ xota vdd_load 0 ota_in ota_in ota_out vbn vbnc vbp 0 vdd_load rel relb sulva_ota
 vota_in ota_in 0 0.75
 cota_out ota_out 0 100p
 
+* one unit of each amplifier tail, as a probe of the line currents
+* The amplifier runs open loop here, so n1 and n2 wander for microseconds and its supply
+* current with them. Start-up is read from these copies of MT1 with MT1C and of MT2 instead,
+* which see the lines alone.
+xprobe_n probe_n vbnc probe_mid 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xprobe_tail probe_mid vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1
+vprobe_n probe_n 0 0.45
+xprobe_p probe_p vbp vdd_probe vdd_probe sg13_lv_pmos w=2u l=2u ng=1
+vprobe_supply vdd_probe 0 PWL(0 0 2u {vdd})
+vprobe_p probe_p 0 0.6
+
 .control
 set num_threads=1
-save v(xota.tm1) v(vdd) v(en) v(rel) v(bias_ok) v(por_n) v(vbn) v(vbnc) v(vbp) i(vdd) i(vload) @n.xbias.xmn_core1.nsg13_lv_nmos[ids]
+save v(xota.tm1) v(vdd) v(en) v(rel) v(bias_ok) v(por_n) v(vbn) v(vbnc) v(vbp) i(vdd) i(vload) i(vprobe_n) i(vprobe_p) @n.xbias.xmn_core1.nsg13_lv_nmos[ids]
 
 * supply ramp with EN high, then power-down and EN release
 tran 2n 34u
@@ -118,18 +129,29 @@ tran 2n 10u
 let half = $supply / 2
 let cold_por = -1
 let cold_supply = -1
-let leg_final = -1
-let cold_leg = -1
+let mirror_n_final = -1
+let mirror_p_final = -1
+let cold_n = -1
+let cold_p = -1
 meas tran cold_por when v(por_n)=$&half rise=1
 meas tran cold_supply find v(vdd) when v(por_n)=$&half rise=1
-let leg = -i(vload)
-meas tran leg_final find leg at=9.9u
-let error_leg = abs(leg / leg_final - 1)
-meas tran cold_leg when error_leg=0.05 fall=last from=5u to=9.9u
-let measured = $first_measured + (cold_por gt 0) + (cold_supply gt 0) + (leg_final gt 0) + (cold_leg gt 0)
+let mirror_n = -i(vprobe_n)
+let mirror_p = i(vprobe_p)
+meas tran mirror_n_final find mirror_n at=9.9u
+meas tran mirror_p_final find mirror_p at=9.9u
+let error_n = abs(mirror_n / mirror_n_final - 1)
+let error_p = abs(mirror_p / mirror_p_final - 1)
+meas tran cold_n when error_n=0.05 fall=last from=5u to=9.9u
+meas tran cold_p when error_p=0.05 fall=last from=5u to=9.9u
+let cold_leg = cold_n
+if cold_p gt cold_n
+  let cold_leg = cold_p
+end
+let measured = $first_measured + (cold_por gt 0) + (cold_supply gt 0) + (mirror_n_final gt 0) + (mirror_p_final gt 0)
+let measured = measured + (cold_n gt 0) + (cold_p gt 0)
 
 * figures
-if measured = 11
+if measured = 13
   let start_cold_us = 1e6 * (cold_leg - 5u)
   let start_us = $start_ramp_us
   if $start_pd_us gt start_us
@@ -164,7 +186,7 @@ if measured = 11
   echo "drift_vbnc_mv = $drift_vbnc_mv"
   echo "drift_vbp_mv = $drift_vbp_mv"
 else
-  echo "startup bench: $&measured of 11 measures ran"
+  echo "startup bench: $&measured of 13 measures ran"
 end
 rusage time
 .endc
