@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Known-answer tests of the wake and kick measures in benches/wake_measure.inc
+# Known-answer tests of the measure files in benches (wake, kick, events, doublet, loop)
 
 set here [file dirname [file normalize [info script]]]
 cd [file join $here cases]
