@@ -87,7 +87,7 @@ rules        tests of the own rule script, then the script on the drawn core
 picture      the picture above
 ============ =====================================================================
 
-The configuration signoff/sulva_ota.toml (kind analog) judges DRC, LVS and extraction, holds four rows on the loop bench with the extracted core, keeps the area below 25,000 um2 as a goal, and lists the layout fault. The rows are the DC gain (80 dB) and the phase margin (60 degrees) at the three corners, and the DC gain (70 dB) and the phase margin (60 degrees) at ff, 1.08 V, 85 C, the crossing named in the specification. Its loop bench is layout/loop_drawn.sp, the project's loop bench with the bias block included as a subcircuit from its schematic, because a row whose bench holds an undrawn cell is judged on the schematic only.
+The configuration signoff/sulva_ota.toml (kind analog) judges DRC, LVS and extraction, holds five rows on the loop bench with the extracted core, keeps the area below 25,000 um2 as a goal, and lists the layout fault. The rows are the DC gain (80 dB), the phase margin (60 degrees) and the gain margin (6 dB) at the three corners, and the DC gain (70 dB) and the phase margin (60 degrees) at ff, 1.08 V, 85 C, the crossing named in the specification. Its loop bench is layout/loop_drawn.sp, the project's loop bench with the bias block included as a subcircuit from its schematic, because a row whose bench holds an undrawn cell is judged on the schematic only.
 
 Results
 -------
@@ -118,7 +118,7 @@ fast_hot         89.7 / 89.3       4.03 / 3.96       71.3 / 69.6
 ff, 1.08 V, 85 C 74.3 / 74.2       3.58 / 3.52       68.7 / 68.5
 ================ ================= ================= ====================
 
-Unlike the first cut, the extraction costs no phase margin. It adds 0.2 to 1.7 degrees at every corner, and fu rises by up to 2%. We have not separated which of the added capacitances does this.
+Unlike the first cut, the extraction costs no phase margin. It adds 0.2 to 1.7 degrees at every corner, and fu rises by up to 2%. The phase margin is read at the first 0 dB crossing, though, and the gain margin tells another story: the extracted wiring on the inner-loop nodes lifts the Cc1 pole pair over 0 dB near 13 MHz (gain margin -3.2 dB at typical, -7.1 dB at slow_cold, 0.7 dB at fast_hot, 6.2 dB at ff, 1.08 V, 85 C, against 15.4 to 16.8 dB on the schematic with its estimated wire loads). The drawn core therefore oscillates in the macro bench, and its gain margin row is pending.
 
 The extraction puts far more capacitance on the sensitive nodes than the schematic's estimates. The table gives the total capacitance of each node to all other nets in build/extracted/sulva_ota.spice, and the largest parts of it.
 
@@ -132,7 +132,7 @@ OUT    10 fF      93.8 fF    VSS 34.8, x10 10.0, OUTENB 9.4, x11 9.0, OUTEN 8.3
 n2     5 fF       88.6 fF    n1 19.8, h2 12.0, RELB 9.4, nrd 8.2, VBP 7.9
 ====== ========== ========== ======================================================
 
-Much of it sits between the terminals of the many-finger devices and on the long risers that each of these nets needs. The 20 fF from REL to n1 and the 9 fF from RELB to n2 add to the charge that the hold switches put on the held nodes when they open, which the macro bench on the schematic does not see. The macro bench has not been run on the extracted core.
+Much of it sits between the terminals of the many-finger devices and on the long risers that each of these nets needs. The 20 fF from REL to n1 and the 9 fF from RELB to n2 add to the charge that the hold switches put on the held nodes when they open, which the macro bench on the schematic does not see. On the extracted core the inner loop through Cc1 loses its gain margin (-3.2 dB at typical against 15.7 dB on the schematic), and the macro bench oscillates at 9.3 MHz, as the note on the extracted macro explains.
 
 Own rule script
 ---------------
@@ -163,4 +163,4 @@ tests/faults/ota_dropped_drain_contact.patch leaves out the drain contact of the
 Not done
 --------
 
-Resistance is not extracted, and antenna and density rules are not run. The stage-1 pair has no guard ring beyond its tie rails. The bias block is not drawn, so the loop bench takes it from its schematic. The macro, doublet and offset benches have not been run on the extracted core.
+Resistance is not extracted, and antenna and density rules are not run. The stage-1 pair has no guard ring beyond its tie rails. The bias block is not drawn, so the loop bench takes it from its schematic. The doublet and offset benches have not been run on the extracted core.
