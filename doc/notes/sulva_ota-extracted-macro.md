@@ -27,7 +27,9 @@ The wiring capacitance on the inner-loop nodes is what moves the pair. The test 
 | couplings between stage 1 and stages 2 and 3 removed | 0.0 dB |
 | every capacitor on g1, d1, n1, d2, g2, n2, h2, fbl, c1a, c1b halved | 6.4 dB |
 
-No single net or coupling does it, and even halving the wiring of every inner-loop node leaves only 6.4 dB, so a tighter layout alone will not restore the schematic's margin. The compensation has to be sized again with these node capacitances. Rc1 has the most effect of the values tried, but Rc1 at 0.3 of its value still gives only 5.5 dB at slow_cold and costs phase margin (61.8 degrees at fast_hot). Cc1 at 0.7 of its value and MH1 at twice its width each gain 1 to 3 dB.
+No single net or coupling does it, and even halving the wiring of every inner-loop node leaves only 6.4 dB, so a tighter layout alone will not restore the schematic's margin. The compensation has to be sized again with these node capacitances. Rc1 has the most effect of the values tried, but Rc1 at 0.3 of its value still gives only 5.5 dB at slow_cold and costs phase margin (61.8 degrees at fast_hot). Cc1 at 0.7 of its value and MH1 at twice its width each gain 1 to 3 dB. The inner loop closes near f gm2/(2 pi C_n1), so a larger n1 capacitance slows it: 1 pF more on n1 gives 3.3 to 4.2 dB at the three corners, and together with Rc1 at half its value 7.7 to 7.9 dB, but then only 57.7 degrees of phase margin at fast_hot.
+
+The same hand-run macro deck with every wiring capacitor of those inner-loop nodes scaled to 0.3 (gain margin 10 dB in the loop bench) settles: warm wake 0.464 us, cold wake 0.991 us, 10 of 10 kicks with kick_ns 166, final LINE 0.75007 V. So the oscillation is the whole failure, and no offset, floating net or hold-network charge keeps LINE away from final. The warm excursion in that run is 21.6 mV against 11.9 mV on the schematic. We have not traced that, and the excursion row is open on the schematic already.
 
 These were ruled out on the way:
 - The netlist that signoff writes into the run folder has the extracted subcircuit with the schematic's port order, and every net of the schematic is there. The only extra nets are the two rppd bodies, which Magic leaves floating on purpose.
@@ -47,6 +49,8 @@ All at typical unless stated, on the current layout (`make layout lvs`):
 |---|---|
 | `signoff sim signoff/sulva.toml macro` with sulva_ota's layout key | wake_us 30, wake_first_us 50, kick_ns 10000, kicks_met 0, excursion_warm_mv 38.9, final_v 0.7449 |
 | the same deck by hand, extracted and schematic | LINE 0.714 to 0.775 V at 9.3 MHz (extracted), 0.7501 V still (schematic, wake 0.368 us, 10 kicks) |
+| the same deck by hand, extracted with the inner-loop wiring at 0.3 | wake_us 0.464, wake_first_us 0.991, kick_ns 166, kicks_met 10, excursion_warm_mv 21.6 |
 | `signoff sim signoff/sulva_ota.toml loop --corner typical,slow_cold,fast_hot` | table above |
 | `signoff sim signoff/sulva.toml loop --corner typical,slow_cold,fast_hot` | table above |
 | `signoff sim signoff/sulva.toml startup` with sulva_ota's layout key | start_us 0.636 us |
+| `signoff run -j 2 signoff/sulva_ota.toml` | SIGNOFF OPEN, every check passed but drawn_gain_margin (pending) |
