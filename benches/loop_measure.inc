@@ -52,15 +52,18 @@ let span = phase_to - phase_from + (crossing eq 0)
 let db_at = db_from + (boundary - phase_from) / span * (db_to - db_from)
 let counted = crossing * after
 let crossings = mean(counted) * length(counted)
-if crossings = 0
-  echo "measure_error: the phase never reaches -180 degrees above fu"
-  quit 1
-end
-let worst_db = vecmax(counted * db_at - 1000 * (1 - counted))
-let gain_margin_db = -worst_db
 
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
-echo "gain_margin_db = $&gain_margin_db"
+
+* A loop whose phase has turned upwards past fu (a right-half-plane pole) has no crossing to
+* read. The gain margin is then left out, so its row fails while the others are still judged.
+if crossings = 0
+  echo "measure_note: the phase never reaches -180 degrees above fu, so no gain margin"
+else
+  let worst_db = vecmax(counted * db_at - 1000 * (1 - counted))
+  let gain_margin_db = -worst_db
+  echo "gain_margin_db = $&gain_margin_db"
+end
 .endc

@@ -14,11 +14,14 @@ set failed 0
 foreach deck $cases {
     set name [file rootname [file tail $deck]]
     set expects {}
+    set absents {}
     set want_fail 0
     set handle [open $deck]
     foreach line [split [read $handle] \n] {
         if {[regexp {^\* expect fail} $line]} {
             set want_fail 1
+        } elseif {[regexp {^\* expect absent (\w+)} $line -> figure]} {
+            lappend absents $figure
         } elseif {[regexp {^\* expect (\w+) (\S+) (\S+)} $line -> figure value tolerance]} {
             lappend expects $figure $value $tolerance
         }
@@ -41,6 +44,11 @@ foreach deck $cases {
     } elseif {$status != 0} {
         lappend problems "ngspice exited with $status"
     } else {
+        foreach figure $absents {
+            if {[regexp -line "^$figure = " $output]} {
+                lappend problems "$figure printed, but it must be left out"
+            }
+        }
         foreach {figure value tolerance} $expects {
             if {![regexp -line "^$figure = (\\S+)\$" $output -> got]} {
                 lappend problems "$figure not printed"
