@@ -62,7 +62,9 @@ The sign-off table of the last clean-clone CI run is runs/signoff.md, written by
 | Active power at typical (standby) | at most 800 uW | 278 uW | | met |
 | LINE against the tap when awake (standby) | at most 1 mV | no figure at slow_cold | 0.07 to 0.14 mV | the bench stops at slow_cold |
 
-On the drawn core (extracted, signoff/sulva_ota.toml): DRC and LVS pass, the area is 24,297 um2, and the loop reads 96.2 dB and 77.9 degrees at typical, with at least 60 degrees at every corner and at ff, 1.08 V. The macro bench does not yet settle on the extracted core, so the models configuration still simulates the schematic (see the design-failure note on the extracted macro). The recorded runs outside CI are runs/mc.log (`make mc`: 10 mismatch samples of the macro and the loop at slow_cold, the offset over 30) and runs/crossings.log (`make crossings`, with the passives against the transistors). What is missed or not built yet is listed with its reason in signoff/pending, which CI prints.
+On the drawn core (extracted, signoff/sulva_ota.toml): DRC and LVS pass, the area is 24,297 um2, and the loop reads 96.2 dB and 77.9 degrees at typical, with at least 60 degrees at every corner and at ff, 1.08 V. Its gain margin is not met (-3.2 dB at typical, -7.1 dB at slow_cold, against 15.4 to 16.8 dB on the schematic), because the extracted wiring lifts the Cc1 inner-loop pole pair over 0 dB near 13 MHz, and the extracted core oscillates at 9.3 MHz in the macro bench. The models configuration therefore still simulates the schematic (see the design-failure note on the extracted macro).
+
+Since that CI run, the loop benches print the gain margin (15.4 to 16.8 dB on the schematic, at least 6 dB required), and the startup bench reads the cold wake from copies of the amplifier tails instead of the open-loop amplifier's supply current, whose drift to the end of the window had set the 1.998 us. It now reads 0.60, 1.08 and 0.61 us at typical, slow_cold and fast_hot (note on the start-up measure). The recorded runs outside CI are runs/mc.log (`make mc`: 10 mismatch samples of the macro and the loop at slow_cold, the offset over 30) and runs/crossings.log (`make crossings`, with the passives against the transistors). What is missed or not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Getting started
 
