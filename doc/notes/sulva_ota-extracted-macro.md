@@ -29,7 +29,7 @@ The wiring capacitance on the inner-loop nodes is what moves the pair. The test 
 
 No single net or coupling does it, and even halving the wiring of every inner-loop node leaves only 6.4 dB, so a tighter layout alone will not restore the schematic's margin. The compensation has to be sized again with these node capacitances. Rc1 has the most effect of the values tried, but Rc1 at 0.3 of its value still gives only 5.5 dB at slow_cold and costs phase margin (61.8 degrees at fast_hot). Cc1 at 0.7 of its value and MH1 at twice its width each gain 1 to 3 dB. The inner loop closes near f gm2/(2 pi C_n1), so a larger n1 capacitance slows it: 1 pF more on n1 gives 3.3 to 4.2 dB at the three corners, and together with Rc1 at half its value 7.7 to 7.9 dB, but then only 57.7 degrees of phase margin at fast_hot.
 
-The same hand-run macro deck with every wiring capacitor of those inner-loop nodes scaled to 0.3 (gain margin 10 dB in the loop bench) settles: warm wake 0.464 us, cold wake 0.991 us, 10 of 10 kicks with kick_ns 166, final LINE 0.75007 V. So the oscillation is the whole failure, and no offset, floating net or hold-network charge keeps LINE away from final. The warm excursion in that run is 21.6 mV against 11.9 mV on the schematic. We have not traced that, and the excursion row is open on the schematic already.
+The same hand-run macro deck with every wiring capacitor of those inner-loop nodes scaled to 0.3 (gain margin 10 dB in the loop bench) settles: warm wake 0.464 us, cold wake 0.991 us, 10 of 10 kicks with kick_ns 166, final LINE 0.75007 V. So the oscillation is the whole failure, and no offset, floating net or hold-network charge keeps LINE away from final. The warm excursion in that run is 21.6 mV against 11.9 mV on the schematic, and the steps at rel_amp are larger (n2 119 mV against 74 mV, n1 -21.7 mV against 14.2 mV), while n1 at out_en stays small (0.8 mV). We have not traced that further, and the excursion row is open on the schematic already.
 
 These were ruled out on the way:
 - The netlist that signoff writes into the run folder has the extracted subcircuit with the schematic's port order, and every net of the schematic is there. The only extra nets are the two rppd bodies, which Magic leaves floating on purpose.
