@@ -28,7 +28,7 @@ cbias_ok bias_ok 0 3f
 cpor_n por_n 0 3f
 
 * next stage: the amplifier, tails released with the lines, output legs open
-xota vdd_load 0 ota_in ota_in ota_out vbn vbnc vbp 0 vdd_load rel relb sulva_ota
+xota vdd_load 0 ota_in ota_in ota_out vbn vbnc vbp 0 vdd_load rel relb rel sulva_ota
 vota_in ota_in 0 0.75
 cota_out ota_out 0 100p
 

@@ -100,8 +100,8 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C1
      - The warm wake is a large-signal event. Three switching events move n1 and n2 by 30 to 200 mV, LINE rings for 1.5 us, and the warm wake takes 2.00 us at slow_cold and 2.25 us at ss, 1.32 V, -20 C.
      - high
-     - The stage currents restart one cycle before the holds close, with d1, d2 and nrep tied to their mirror levels, the cascode pass is NMOS, stage 2 is switched at its mirror source, and the hold switches have dummies (design note of sulva_ota, section on the hold network).
-     - macro bench, wake_us at every corner and wake_slow_high_supply; wake_excursion and n1_at_out_en rows, with the event figures of the warm wake. The excursion is still above 5 mV (pending).
+     - The stage currents restart with the bias lines, five cycles before the holds close, with d1, d2 and nrep tied to their mirror levels, the cascode pass is NMOS, stage 2 is switched at its mirror source, and the hold switches have dummies (design note of sulva_ota, section on the hold network).
+     - macro bench, wake_us at every corner and wake_slow_high_supply; wake_excursion and n1_at_out_en rows, with the event figures of the warm wake.
    * - C2
      - READY from a fixed count rises before LINE is valid, 1.44 us early on the cold wake at slow_cold.
      - high
@@ -125,7 +125,7 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C6
      - Rc2 was chosen by a sweep, not by the rule.
      - medium
-     - Still open. Rc1 and Rc2 are the first cut's values. The rule-sized resistors were tried once and lost phase margin at ff, 1.08 V (design note of sulva_ota and its failure notes).
+     - Rc1 and Rc2 come from the rule with Cc2 kept at 4.6 pF and the Cc2 doublet placed at 1.1 fu, which sets Cc1 (design note of sulva_ota, section on applying the rule).
      - doublet bench, doublet_cc1 and doublet_cc2 rows
    * - C7
      - The stage-2 tail is in triode at every corner.

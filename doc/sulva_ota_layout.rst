@@ -1,7 +1,7 @@
 sulva_ota layout
 ================
 
-The amplifier core is drawn by layout/sulva_ota.tcl, a Magic script run in batch mode. It paints the MOS devices itself as rows of finger units, takes Rc1, Rc2 (rppd) and Cc1, Cc2, Cnr (cap_cmim) from the kit's KLayout PCells, and routes everything on a fixed pattern of tracks. The GDS goes to build/layout/sulva_ota.gds and is never committed. The drawn core follows the current schematic, with the hold network (stacked hold switches and their dummies, diode ties, the gate-current cancellers MCN1 and MCN2), the four-unit replica with its 2 pF MIM on nrep and its weak reconnection, the local NOR that gates the stage currents, the stacked cascode pass and the stage-2 source switch MS78. It measures 158.5 um by 153.3 um (24,297 um2).
+The amplifier core is drawn by layout/sulva_ota.tcl, a Magic script run in batch mode. It paints the MOS devices itself as rows of finger units, takes Rc1, Rc2 (rppd) and Cc1, Cc2, Cnr (cap_cmim) from the kit's KLayout PCells, and routes everything on a fixed pattern of tracks. The GDS goes to build/layout/sulva_ota.gds and is never committed. The drawn core follows the current schematic, with the hold network (stacked hold switches and their dummies, diode ties, the gate-current cancellers MCN1 and MCN2), the four-unit replica with its 2 pF MIM on nrep and its weak reconnection, the local NOR that gates the stage currents, the stacked cascode pass and the stage-2 source switch MS78. It measures 159.1 um by 152.3 um (24,230 um2).
 
 .. image:: sulva_ota_layout.png
    :width: 600
@@ -34,7 +34,7 @@ L7     NWell on VDD            M10T (3 units of 9 fingers), MSP, MEP1, MEP2, MIP
                                one MT2 unit
 L8     NWell on VDD            M10B (3 units of 9 fingers), MSN, one MT2 unit
 R1     (MIM)                   Cc2, 55 um square
-R2     (MIM)                   Cc1, 28 um square
+R2     (MIM)                   Cc1, 27 um square
 R3     (MIM)                   Cnr, 36 um square
 R4     substrate               Rc1, Rc2
 R5     NWell on tail2          M5 and M6 interdigitated, ABABABAB, dummies
@@ -68,6 +68,7 @@ OUTEN  riser, gates of MEP2 and MEN2
 OUTENB riser, gates of MSP and MSN
 REL    riser
 RELB   riser
+ENABLE riser, gates of MEP1 and MEN1
 ====== =====================================================
 
 Make targets
@@ -98,9 +99,9 @@ The figures below come from ``make layout lvs pex rules`` and ``signoff run sign
 Check                                   Result
 ======================================= ==============================
 KLayout DRC, kit deck                   0 errors (density and antenna rules not run)
-LVS, netgen                             match, 63 devices and 12 ports
-Area                                    24,297 um2 (158.5 um x 153.3 um)
-Wiring capacitance, extracted           1,811.9 fF (capacitance only)
+LVS, netgen                             match, 76 devices and 13 ports
+Area                                    24,230 um2 (159.1 um x 152.3 um)
+Wiring capacitance, extracted           1,834.3 fF (capacitance only)
 LU.b, own script                        0 violations, largest distance 11.6 um
 Wide-metal spacing, own script          0 violations
 Layout fault                            caught by LVS
@@ -112,13 +113,13 @@ The loop bench (unity-gain follower into 102 pF) was run with ``signoff sim sign
 Corner           DC gain (dB)      fu (MHz)          Phase margin (deg)
                  extr. / schem.    extr. / schem.    extr. / schem.
 ================ ================= ================= ====================
-typical          96.0 / 95.9       3.09 / 3.07       78.1 / 76.7
-slow_cold        100.4 / 100.3     2.41 / 2.41       82.0 / 80.8
-fast_hot         89.7 / 89.3       4.03 / 3.96       71.3 / 69.6
-ff, 1.08 V, 85 C 74.3 / 74.2       3.58 / 3.52       68.7 / 68.5
+typical          96.2 / 96.1       3.28 / 3.25       80.4 / 78.9
+slow_cold        100.5 / 100.4     2.54 / 2.54       84.4 / 83.1
+fast_hot         90.0 / 89.6       4.32 / 4.21       73.2 / 71.3
+ff, 1.08 V, 85 C 74.3 / 74.3       3.80 / 3.71       70.3 / 70.2
 ================ ================= ================= ====================
 
-Unlike the first cut, the extraction costs no phase margin. It adds 0.2 to 1.7 degrees at every corner, and fu rises by up to 2%. We have not separated which of the added capacitances does this.
+Unlike the first cut, the extraction costs no phase margin. It adds 0.1 to 1.9 degrees at every corner, and fu rises by up to 3%. We have not separated which of the added capacitances does this.
 
 The extraction puts far more capacitance on the sensitive nodes than the schematic's estimates. The table gives the total capacitance of each node to all other nets in build/extracted/sulva_ota.spice, and the largest parts of it.
 

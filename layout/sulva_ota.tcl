@@ -50,9 +50,9 @@ set devices {
     MTAP  pmos  1    0.5   1   {d1 REL g1}
     MTB   nmos  1    0.5   1   {d2 RELB g2}
     MTBP  pmos  1    0.5   1   {d2 REL g2}
-    MEP1  pmos  0.5  0.13  1   {ep REL VDD}
+    MEP1  pmos  0.5  0.13  1   {ep ENABLE VDD}
     MEP2  pmos  0.5  0.13  1   {runa OUTEN ep}
-    MEN1  nmos  0.3  0.13  1   {runa REL VSS}
+    MEN1  nmos  0.3  0.13  1   {runa ENABLE VSS}
     MEN2  nmos  0.3  0.13  1   {runa OUTEN VSS}
     MIP   pmos  1    0.13  1   {run runa VDD}
     MIN   nmos  0.5  0.13  1   {run runa VSS}
@@ -64,14 +64,14 @@ set devices {
     MGN2  nmos  2    0.13  1   {cas run gmid}
     MGNT  pmos  0.3  0.13  1   {gmid run VDD}
     MGNO  nmos  1    0.13  1   {cas runb VSS}
-    RC1   rppd  0.5  33    1   {c1a c1b}
-    RC2   rppd  2    0.5   1   {c2a c2b}
-    CC1   cmim  28   28    1   {n2 c1a}
+    RC1   rppd  0.5  39.2  1   {c1a c1b}
+    RC2   rppd  2    4.4   1   {c2a c2b}
+    CC1   cmim  27   27    1   {n2 c1a}
     CC2   cmim  55   55    1   {c2a OUT}
     CNR   cmim  36   36    1   {nrep VSS}
 }
 
-set ports {VDD VSS INP INN OUT VBN VBNC VBP OUTEN OUTENB REL RELB}
+set ports {VDD VSS INP INN OUT VBN VBNC VBP OUTEN OUTENB REL RELB ENABLE}
 
 # rows from the bottom: device type, well or substrate net, units
 # Each entry is one unit of a device, so a device's fingers are shared out

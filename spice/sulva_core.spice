@@ -31,7 +31,7 @@ xsettle_inv settle_en_b settle_en VDD VSS sg13g2_inv_1
 
 * blocks
 xbias VDD VSS bias_en bias_en_b bias_rel bias_rel_b vbn vbnc vbp BIAS_OK POR_N sulva_bias
-xota VDD VSS TAP SENSE LINE vbn vbnc vbp leg_en leg_en_b amp_rel amp_rel_b sulva_ota
+xota VDD VSS TAP SENSE LINE vbn vbnc vbp leg_en leg_en_b amp_rel amp_rel_b bias_rel sulva_ota
 xsettle VDD VSS LINE TAP settle_en settle_en_b vbn SETTLED sulva_settle
 
 .ends sulva_core

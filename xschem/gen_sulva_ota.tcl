@@ -7,7 +7,7 @@ set here [file dirname [file normalize [info script]]]
 # ports, in the fixed order
 set ports {
     VDD iopin VSS iopin INP ipin INN ipin OUT opin VBN ipin VBNC ipin VBP ipin
-    OUTEN ipin OUTENB ipin REL ipin RELB ipin
+    OUTEN ipin OUTENB ipin REL ipin RELB ipin ENABLE ipin
 }
 
 # symbol pin offsets
@@ -79,10 +79,10 @@ group "output legs" {
     MSN   pmos  {w=20u l=0.2u ng=4}      {x11 OUTENB OUT VDD}     {M11 leg, source on LINE}
 }
 group "compensation" {
-    CC1   cmim  {w=28u l=28u}            {n2 c1a}                 {Cc1}
-    RC1   rppd  {w=0.5u l=33u}           {c1a c1b}                {Rc1}
-    CC2   cmim  {w=55u l=55u}            {c2a OUT}                {Cc2, sets fu}
-    RC2   rppd  {w=2u l=0.5u}            {c2a c2b}                {Rc2}
+    CC1   cmim  {w=27u l=27u}            {n2 c1a}                 {1.12 pF, rule with the Cc2 doublet at 1.1 fu}
+    RC1   rppd  {w=0.5u l=39.2u}         {c1a c1b}                {20.3 kOhm, rule CL/(gm3 Cc2) less 11.1 kOhm of fbl and MHL}
+    CC2   cmim  {w=55u l=55u}            {c2a OUT}                {4.6 pF, sets fu}
+    RC2   rppd  {w=2u l=4.4u}            {c2a c2b}                {0.6 kOhm, rule f/(1.1 gm1) less 9.1 kOhm of fbr and MHR}
 }
 group "hold switches" {
     MH1   nmos  {w=4u l=0.5u ng=1}       {n1 REL d1 VSS}          {d1 to n1, off at Vgs -0.5 V}
@@ -103,10 +103,10 @@ group "drain ties, power-down" {
     MTB   nmos  {w=1u l=0.5u ng=1}       {d2 RELB g2 VSS}         {d2 to g2 while n2 is held}
     MTBP  pmos  {w=1u l=0.5u ng=1}       {d2 REL g2 VDD}          {other half}
 }
-group "current enable, REL or OUTEN" {
-    MEP1  pmos  {w=0.5u l=0.13u ng=1}    {ep REL VDD VDD}         {NOR}
+group "current enable, ENABLE or OUTEN" {
+    MEP1  pmos  {w=0.5u l=0.13u ng=1}    {ep ENABLE VDD VDD}      {NOR, currents start with the bias lines}
     MEP2  pmos  {w=0.5u l=0.13u ng=1}    {runa OUTEN ep VDD}      {NOR}
-    MEN1  nmos  {w=0.3u l=0.13u ng=1}    {runa REL VSS VSS}       {NOR}
+    MEN1  nmos  {w=0.3u l=0.13u ng=1}    {runa ENABLE VSS VSS}    {NOR}
     MEN2  nmos  {w=0.3u l=0.13u ng=1}    {runa OUTEN VSS VSS}     {NOR}
     MIP   pmos  {w=1u l=0.13u ng=1}      {run runa VDD VDD}       {inverter}
     MIN   nmos  {w=0.5u l=0.13u ng=1}    {run runa VSS VSS}       {inverter}

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 200 100 200 {}
-L 4 -100 -20 -100 200 {}
-L 4 100 -20 100 200 {}
-T {@symname} -40 205 0 0 0.3 0.3 {}
+L 4 -100 220 100 220 {}
+L 4 -100 -20 -100 220 {}
+L 4 100 -20 100 220 {}
+T {@symname} -40 225 0 0 0.3 0.3 {}
 T {@name} -40 -40 0 0 0.3 0.3 {}
 L 7 100 0 120 0 {}
 T {VDD} 95 -5 0 1 0.2 0.2 {}
@@ -49,3 +49,6 @@ B 5 -122.5 137.5 -117.5 142.5 {name=REL dir=in}
 L 7 -120 160 -100 160 {}
 T {RELB} -95 155 0 0 0.2 0.2 {}
 B 5 -122.5 157.5 -117.5 162.5 {name=RELB dir=in}
+L 7 -120 180 -100 180 {}
+T {ENABLE} -95 175 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=ENABLE dir=in}

@@ -7,3 +7,5 @@ Loop bench, schematic: fu 4.60, 3.57 and 5.95 MHz, phase margin 72.4, 77.4 and 6
 Two changes on top did not help: M7 and M8 at w 0.3u l 0.3u (g2 at the n2 level) gave 10.1 mV and cost the crossing its margin (59.5 degrees), and the MH2 middle node tied to LINE instead of VSS gave 9.4 and 11.3 mV.
 
 The first cut's Cc1, Rc1, Cc2 and Rc2 were kept for this version, which reads 68.5 degrees at ff, 1.08 V with the final pair (w 64u), and fu stays at 3.1 MHz at typical. Meeting fu and the rule together needs n2 to keep its capacitance at rel_amp, for example with Cc1 kept and a larger gm3, so that the rule gives the same doublets with a larger Cc1.
+
+The rule is now applied the other way round (design note, section on applying the rule). Cc2 stays at 4.6 pF and fu with it, the Cc2 doublet is placed at 1.1 fu, and the rule then asks for Cc1 = 1.12 pF, Rc1 = 20.3 kOhm and Rc2 = 0.6 kOhm, close to the first cut's Cc1. The loop bench reads 70.1 degrees and 74.3 dB at ff, 1.08 V, 85 C, and the doublet bench 1.02 to 1.16 fu for the Cc2 doublet and 1.36 to 1.42 fu for the Cc1 one (schematic). fu stays at 3.25 MHz at typical.
