@@ -130,7 +130,7 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C7
      - The stage-2 tail is in triode at every corner.
      - medium
-     - Still open. Two sizings were tried and are recorded in the failure notes of sulva_ota.
+     - Still open. Three sizings were tried and are recorded in the failure notes of sulva_ota. The one that meets the three corners loses the gain rows at ff, 1.08 V and ss, 85 C, because the sum of the pair and tail margins does not depend on the load and is negative at slow_cold and at both crossings.
      - headroom bench, headroom row (pending)
    * - C8
      - The sequencer's flops leak 0.49 uA at fast_hot against a 0.3 uA share.
