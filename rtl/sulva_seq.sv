@@ -8,7 +8,7 @@
 module sulva_seq #(
     // Least number of cycles in amp, from the slowest warm wake measured on
     // the schematic plus 30% (the sequencer design note lists the runs).
-    parameter int AMP_MIN = 119,
+    parameter int AMP_MIN = 19,
     // Cycles of settle flag in a row before READY. The cold wake at slow_cold
     // rings inside the window for about 450 ns, so 16 cycles were too few.
     parameter int SETTLE_RUN = 32

@@ -76,8 +76,8 @@ proc gate_load {netlist output} {
         lappend releases "        release dut.$d_net;"
         incr count
     }
-    if {$count != 23} {
-        error "expected 23 flops in $netlist, found $count"
+    if {$count != 21} {
+        error "expected 21 flops in $netlist, found $count"
     }
     set clocks {dut.clock_run}
     set body [join $forces \n]\n

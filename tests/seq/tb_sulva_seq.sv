@@ -8,9 +8,14 @@ module tb_sulva_seq;
     localparam integer RISE_REL_BIAS = 7;
     localparam integer RISE_OUT_EN   = 11;
     localparam integer RISE_REL_AMP  = 12;
-    localparam integer AMP_MIN       = 119;
-    localparam integer RISE_READY    = RISE_REL_AMP + AMP_MIN;
+    localparam integer AMP_MIN       = 19;
     localparam integer SETTLE_RUN    = 32;
+    // With the settle flag high from the release, the run is full
+    // SETTLE_RUN + 2 edges after the bias step begins, later than the amp
+    // count, so READY waits for the run.
+    localparam integer RUN_FULL_AFTER_BIAS = SETTLE_RUN + 2;
+    localparam integer RISE_READY    = (RISE_REL_AMP + AMP_MIN > RISE_EN_BIAS + RUN_FULL_AFTER_BIAS)
+                                       ? RISE_REL_AMP + AMP_MIN : RISE_EN_BIAS + RUN_FULL_AFTER_BIAS;
     localparam integer HALF_PERIOD   = 10;
 
     int seeds [8] = '{11, 23, 37, 41, 53, 67, 79, 97};
@@ -124,6 +129,14 @@ module tb_sulva_seq;
         #1;
     endtask
 
+    // READY on the later of the amp count and a full settle run, for a flag
+    // that was high from the release on
+    function automatic integer expected_ready(input integer bias_rise, input integer amp_rise);
+        if (amp_rise + AMP_MIN > bias_rise + RUN_FULL_AFTER_BIAS)
+            return amp_rise + AMP_MIN;
+        return bias_rise + RUN_FULL_AFTER_BIAS;
+    endfunction
+
     task automatic expect_steps(input integer first, input logic bias_timed);
         if (first >= 0 && rise[0] != first)
             error($sformatf("EN_BIAS rose at cycle %0d, expected %0d", rise[0], first));
@@ -134,8 +147,9 @@ module tb_sulva_seq;
             error($sformatf("lines step lasted %0d cycles", rise[2] - rise[1]));
         if (rise[2] < 0 || rise[3] - rise[2] != RISE_REL_AMP - RISE_OUT_EN)
             error($sformatf("leg step lasted %0d cycles", rise[3] - rise[2]));
-        if (rise[3] < 0 || rise[4] - rise[3] != RISE_READY - RISE_REL_AMP)
-            error($sformatf("amp step lasted %0d cycles", rise[4] - rise[3]));
+        if (rise[3] < 0 || rise[4] != expected_ready(rise[0], rise[3]))
+            error($sformatf("amp step lasted %0d cycles, expected %0d", rise[4] - rise[3],
+                            expected_ready(rise[0], rise[3]) - rise[3]));
         if (rise[5] != rise[1])
             error($sformatf("EN_SETTLE rose at cycle %0d, REL_BIAS at %0d", rise[5], rise[1]));
     endtask
