@@ -34,8 +34,8 @@ Every output is low while PD is high or POR_N is low.
 Steps
 -----
 
-The step is held in one register: a 3-bit phase and a 7-bit cycle count that is cleared on every
-phase change and saturates at 127. Every transition, the return paths included, changes exactly
+The step is held in one register: a 3-bit phase and a 5-bit cycle count that is cleared on every
+phase change and saturates at 31. Every transition, the return paths included, changes exactly
 one phase bit, and the output decode is built from hand-placed kit cells in which every phase bit
 has one path to each output, so a step change cannot glitch an output. The last column gives the
 clock edge after PD falls on which the step is first entered, with BIAS_OK and SETTLED already high.
@@ -50,7 +50,7 @@ leg     111   + OUT_EN                              next edge, or to drop on a b
 amp     110   + REL_AMP                             count AMP_MIN - 1 and SETTLED synchronised   12
                                                     for the last SETTLE_RUN edges, or to back
                                                     on a bias loss
-ready   100   + READY                               PD or POR_N, or to drop on a bias loss       131
+ready   100   + READY                               PD or POR_N, or to drop on a bias loss       37
 drop    101   EN_BIAS, REL_BIAS, OUT_EN, EN_SETTLE  next edge, to bias, or to leg if the bias
                                                     is back
 back    010   EN_BIAS, REL_BIAS, EN_SETTLE          next edge, to lines
@@ -58,8 +58,10 @@ back    010   EN_BIAS, REL_BIAS, EN_SETTLE          next edge, to lines
 
 EN_SETTLE is a flop of its own. It is set on entry to any phase with bit 1 or bit 2 set and
 cleared only by the reset, so once the detector is on it stays on until PD, across a bias loss
-too. With the defaults (AMP_MIN = 119, SETTLE_RUN = 32) and both flags high, READY rises on edge
-131, 2.62 us after the release.
+too. With the defaults (AMP_MIN = 19, SETTLE_RUN = 32) and both flags high from the release, the
+count alone would allow READY on edge 31, but the settle run is only full on edge 36, so READY
+rises on edge 37, 0.74 us after the release. In the macro the flag cannot be high before the
+detector is turned on in the lines step, so READY comes later still.
 
 There is no time-out. A wake whose settle flag never comes stays in amp with READY low while the
 amplifier keeps driving LINE. The flag is only read in amp, so a kick during READY cannot drop
@@ -77,35 +79,32 @@ Parameters
 ========== ======= =============================================================================
 Parameter  Default Reason
 ========== ======= =============================================================================
-AMP_MIN    119     the slowest warm wake measured at a corner, 2.007 us at slow_cold, plus 30%,
-                   less the 12 edges before the amp step: (1.3 x 2.007 us - 0.24 us) / 20 ns,
-                   rounded up
+AMP_MIN    19      the slowest warm wake measured, 0.447 us, plus 30%, counted from the earliest
+                   edge on which the amp step can begin (see below)
 SETTLE_RUN 32      the cold wake at slow_cold rings inside the +-20 mV window for about 450 ns
                    before it is within 1 mV; 16 edges raised READY 63 ns early there
 ========== ======= =============================================================================
 
-AMP_MIN covers the small-signal part of a warm wake, which never leaves the detector window. It
-was set from these warm wakes of the macro testbench on the schematic, with the first-cut amplifier
-and the RTL in d_cosim:
+AMP_MIN covers the small-signal part of a warm wake, which never leaves the detector window. We
+take the slowest warm wake measured anywhere and add 30%, which gives the earliest time after PD
+falls at which READY may rise:
 
-================================ ========= ====================================================
-Corner                           wake_us   Run
-================================ ========= ====================================================
-slow_cold                        2.007     ``signoff sim signoff/sulva.toml macro --corner slow_cold``
-slow_cold                        1.997     first whole circuit, ``make corners``, no detector
-typical                          1.197     ``signoff sim signoff/sulva.toml macro --corner typical``
-fast_hot                         0.886     ``signoff sim signoff/sulva.toml macro --corner fast_hot``
-ss, 1.32 V, -20 C (crossing)     2.252     ``signoff sim ... macro --corner slow_cold``, its crossing
-================================ ========= ====================================================
+================================ ========= ===============================================================
+Case                             wake_us   Run
+================================ ========= ===============================================================
+slow_cold, mismatch sample 10    0.447     ``make mc``, ``macro --corner slow_cold --samples 10``
+slow_cold                        0.414     ``make mc``, the nominal run beside the samples
+ss, 1.32 V, -20 C (crossing)     0.402     ``make mc``, the crossing row of the same run
+================================ ========= ===============================================================
 
-The crossing is not covered by 30%. READY was still valid there, 399 ns after LINE on the warm wake,
-because the flag held it. These runs had AMP_MIN = 118, so READY came one edge earlier than it will
-now. AMP_MIN must be set again from the slowest warm wake once the amplifier changes.
+All three are macro testbench runs on the schematic with the current amplifier and the RTL in
+d_cosim. 1.3 x 0.447 us is 0.581 us. READY cannot rise before edge 12 + AMP_MIN (the table of
+steps, with BIAS_OK already high), and the first edge can come at once after PD falls, so edge k
+comes no earlier than (k - 1) x 20 ns. We need (11 + AMP_MIN) x 20 ns of at least 0.581 us, which
+gives AMP_MIN of at least 18.06, so 19. The earlier value of 119 came from the first-cut amplifier,
+whose warm wake took 2.007 us at slow_cold.
 
-The amplifier has since changed. Its slowest warm wake is now 0.413 us at slow_cold (``signoff sim
-signoff/sulva.toml macro --corner slow_cold --schematic``), which gives 15 by the same rule. AMP_MIN
-stays at 119 in this version, so READY rises about 2.1 us later than the rule asks, because the lower
-count has not yet been run at the corners and crossings.
+AMP_MIN must be set again from the slowest warm wake whenever the amplifier changes.
 
 Clock, header and resets
 ------------------------
@@ -142,14 +141,17 @@ synchronised flag has been high in a row and is cleared by the first low sample.
 Size and power-down current
 ---------------------------
 
-The gate netlist has 109 logic cells, four decap cells and the header transistor. Of the 23 flops (sg13g2_dfrbpq_1), 2 are in the always-on set. The figures below are transient averages of the sequencer's own supply in the seqleak
-testbench (PD high, CLK running, a kit cell on each output on another supply), with the gate
-netlist as kit-cell transistors.
+The gate netlist has 98 logic cells, four decap cells and the header transistor. Of the 21 flops
+(sg13g2_dfrbpq_1), 2 are in the always-on set. The figures below are transient averages of the
+sequencer's own supply in the seqleak testbench (PD high, CLK running, a kit cell on each output on
+another supply), with the gate netlist as kit-cell transistors. The first row is the current
+netlist (AMP_MIN = 19, a 5-bit count). The other rows were run on the 23-flop netlist that had
+AMP_MIN = 119, which drew 0.136 uA at fast_hot as built.
 
 ========= ============================ ======================= ======= ========
 Corner    Netlist                      I(VDD), 0.5 to 1.5 us   vdds    CPU time
 ========= ============================ ======================= ======= ========
-fast_hot  as built                     0.136 uA                16 mV   97 s
+fast_hot  as built                     0.136 uA                17 mV   78 s
 fast_hot  w=4u header, no decap cells, 0.109 uA                8.4 mV  108 s
           no input buffers
 typical   as the row above             0.0036 uA               8.4 mV  91 s
@@ -166,22 +168,24 @@ The macro testbench runs the core as transistors with the RTL in d_cosim: a supp
 a cold wake, 20 us of power-down, a warm wake and ten kicks. The PD-low deck
 (``benches/macro_pdlow.sp``) ramps the supply with PD low, so the first wake comes straight from
 power-up, and then gives two kicks. The table gives ready_margin_ns in ns, READY's rise less the
-last entry of LINE into final +- 1 mV, for each wake. Every figure is from the schematic, with the
-first-cut amplifier, one run of ``signoff sim signoff/sulva.toml macro`` (or ``macro_pdlow``) a
-corner. The macro runs had AMP_MIN = 118, so READY now comes one edge (20 ns) later.
+last entry of LINE into final +- 1 mV, for each wake. Every figure is from the schematic with the
+current amplifier and AMP_MIN = 19, one run of ``signoff sim signoff/sulva.toml macro --corner C``
+(or ``macro_pdlow``). The run at slow_cold includes its crossing at 1.32 V, and the run at typical
+its copy at 1.32 V, because the crossing rows are run at whichever corner is asked for.
 
-=================== ========= ========= =========
-Corner              cold wake warm wake PD-low
-=================== ========= ========= =========
-typical             909       1434      937      
-slow_cold           260       644       260      
-fast_hot            1592      1745      1635     
-ss, 1.32 V, -20 C   314       399       269      
-=================== ========= ========= =========
+=================== ========= ========= ========= ======= ======================
+Corner              cold wake warm wake PD-low    wake_us CPU seconds (ngspice)
+=================== ========= ========= ========= ======= ======================
+typical             573       543       333       0.368   207, PD-low 58
+typical, 1.32 V     579       548                 0.363   222
+slow_cold           496       517       498       0.414   186, PD-low 58
+ss, 1.32 V, -20 C   551       529                 0.402   197
+=================== ========= ========= ========= ======= ======================
 
-The kicks never dropped READY (kicks_met 10 of 10 at every corner). READY comes about 0.3 us after
-LINE at the tightest point, the cold wake at slow_cold, where the flag ends the amp step. On the
-warm wakes AMP_MIN ends it.
+Every margin is positive and READY never missed a wake (wakes_unready 0). The kicks never dropped
+READY (kicks_met 10 of 10 in every macro run). The warm wakes now end on the settle run rather than
+on AMP_MIN, so READY comes about 0.5 us after LINE is within 1 mV, about 0.93 us after PD falls.
+The macro benches were not run at fast_hot with this count.
 
 Verification
 ------------
