@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 
 LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xschem/sulva_settle.spice
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
-DRAWN := build/layout/sulva_ota.gds build/layout/sulva_ota_nowire.spice build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
+DRAWN := build/layout/sulva_ota.gds build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 
 .PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture
 all: build
@@ -61,12 +61,6 @@ $(OTA_GDS): layout/sulva_ota.tcl layout/pcells.py
 
 # Magic exits 0 after an error in its script, so the GDS is removed first and
 # its absence is the failure.
-
-# The layout loses the schematic's estimated wire loads (CW*), so LVS and
-# extraction compare against a copy without them.
-build/layout/sulva_ota_nowire.spice: build/xschem/sulva_ota.spice
-	mkdir -p build/layout
-	sed -e '/^CW/d' $< > $@
 
 # the undrawn leaves as subcircuits, for the loop bench on the drawn core
 build/layout/%_sub.spice: build/xschem/%.spice

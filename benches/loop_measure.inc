@@ -1,6 +1,6 @@
 * Loop measures of the loop benches, shared with the test decks in tests/cases
 * Needs the complex vector loop_gain over an AC sweep that starts below fu.
-* The phase margin is read at the first 0 dB crossing. The gain margin is the loop gain at
+* The phase margin is read at every fall through 0 dB, at its worst. The gain margin is the loop gain at
 * every later crossing of -180 degrees (modulo 360), at its worst, because a lightly damped
 * pole pair above fu can lift the loop back over 0 dB while the phase margin still reads well.
 
@@ -35,7 +35,25 @@ let ugf_mhz = unity / 1meg
 
 * A loop that has turned past -360 degrees reads as a positive phase, so it is folded back first.
 let phase_folded = phase_at_unity - 360 * ceil(phase_at_unity / 360)
-let phase_margin_deg = 180 + phase_folded
+let first_margin = 180 + phase_folded
+
+* every later fall through 0 dB
+* A pole pair above fu can lift the loop back over 0 dB with its phase turned either way, so the
+* phase margin is the worst over every fall, and the number of falls is printed.
+let fall_from = loop_db[0, points - 2]
+let fall_to = loop_db[1, points - 1]
+let falling = (fall_from gt 0) * (fall_to le 0)
+let falls = mean(falling) * length(falling)
+let fall_phase_from = loop_phase[0, points - 2]
+let fall_phase_to = loop_phase[1, points - 1]
+let fall_span = fall_from - fall_to + (falling eq 0)
+let fall_phase = fall_phase_from + fall_from / fall_span * (fall_phase_to - fall_phase_from)
+let fall_margin = 180 + fall_phase - 360 * ceil(fall_phase / 360)
+let worst_fall = vecmin(falling * fall_margin + 1000 * (1 - falling))
+let phase_margin_deg = first_margin
+if worst_fall < phase_margin_deg
+  let phase_margin_deg = worst_fall
+end
 
 * every -180 degree crossing above fu
 let turns = floor((loop_phase + 180) / 360)
@@ -55,6 +73,7 @@ let crossings = mean(counted) * length(counted)
 
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
+echo "unity_falls = $&falls"
 echo "phase_margin_deg = $&phase_margin_deg"
 
 * A loop whose phase has turned upwards past fu (a right-half-plane pole) has no crossing to

@@ -86,7 +86,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
 Review of the first whole circuit
 ---------------------------------
 
-The first whole circuit (every block as transistors, the RTL sequencer in d_cosim) was then run at its three corners, at the crossings and in mismatch, and its waveforms were read node by node at slow_cold. The findings below were measured on that circuit, except C12 to C16, which came from a further reading of the revised plan by hand arithmetic. The covering runs are named as they stand in this version.
+The first whole circuit (every block as transistors, the RTL sequencer in d_cosim) was then run at its three corners, at the crossings and in mismatch, and its waveforms were read node by node at slow_cold. The findings below were measured on that circuit, except C12 to C16, which came from a further reading of the revised plan by hand arithmetic, and C17 and C18, which came from the extracted core once it was drawn. The covering runs are named as they stand in this version.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C2
      - READY from a fixed count rises before LINE is valid, 1.44 us early on the cold wake at slow_cold.
      - high
-     - READY comes from the settle detector sulva_settle after at least AMP_MIN cycles in the amp step, with the flag high for the last 16 and no time-out.
+     - READY comes from the settle detector sulva_settle after at least AMP_MIN cycles in the amp step, with the flag high for the last SETTLE_RUN (32) cycles and no time-out.
      - macro and macro_pdlow benches, ready_margin at every corner and ready_margin_slow_high_supply; sequencer Icarus test of a wake that never settles
    * - C3
      - READY ignores bias_ok after the bias step.
@@ -125,8 +125,8 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C6
      - Rc2 was chosen by a sweep, not by the rule.
      - medium
-     - Rc1 and Rc2 come from the rule with Cc2 kept at 4.6 pF and the Cc2 doublet placed at 1.1 fu, which sets Cc1 (design note of sulva_ota, section on applying the rule).
-     - doublet bench, doublet_cc1 and doublet_cc2 rows
+     - Rc1 and Rc2 came from the rule with Cc2 kept at 4.6 pF and the Cc2 doublet placed at 1.1 fu, which set Cc1 (design note of sulva_ota, section on applying the rule). On the extracted core the rule's Rc1 left the Cc1 inner-loop pair over 0 dB (C17), so Rc1, Rc2, Cc1 and Cc2 were sized again on the extracted netlist and no longer follow the rule. That conflict is written down in the design note, section On the drawn core.
+     - doublet bench, doublet_cc1 and doublet_cc2 rows, and the loop bench's gain margin, on the extracted core
    * - C7
      - The stage-2 tail is in triode at every corner.
      - medium
@@ -150,7 +150,7 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C11
      - The standby bench takes about 800 CPU seconds a corner.
      - medium
-     - Still open. The standby bench on the netlist with the sequencer's header took 1819 CPU seconds at fast_hot and stops with 'timestep too small' at typical (failure notes of the sequencer).
+     - Still open. With the sequencer's header the standby bench stops with 'timestep too small' at slow_cold, and a KLU solver, shunts and a shorter timeline each moved the stop without removing it (failure note of the sequencer on the header time step).
      - CPU time of each bench, printed by CI; active_power and awake_line on the pending list
    * - C12
      - The Cc2 doublet cannot reach its target by Rc2 alone, because the mid-node impedance is 0.72/gm1.
@@ -170,10 +170,20 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C15
      - A small-signal wake never leaves the settle window, so the flag alone would raise READY early.
      - high
-     - READY waits at least AMP_MIN cycles in the amp step, set from the slowest measured warm wake plus 30%, and the flag high for the last 16.
+     - READY waits at least AMP_MIN cycles in the amp step, set from the slowest measured warm wake plus 30%, and the flag high for the last SETTLE_RUN (32) cycles.
      - macro bench ready_margin at every corner; sequencer design note for the runs that set AMP_MIN
    * - C16
      - Turning the detector off at READY kicks TAP.
      - medium
      - The detector stays on from the leg step until PD, and its flag is ignored after READY.
      - settle bench, TAP and LINE steps at the enable edges; macro bench kicks_met
+   * - C17
+     - On the extracted core the wiring on the stage-1 mirror gate g1 and on the stage-2 mirror brings the Cc1 inner-loop pole pair down to 10 to 13 MHz. With the rule's Rc1 the loop gain rose over 0 dB there (gain margin -11.5 dB at slow_cold), and with less than about 9 dB of margin the cold wake at slow_cold rang at 8 MHz inside the settle window, so READY rose 2.4 us early.
+     - high
+     - Rc1, Cc1 and Cc2 sized on the extracted loop, g1, d1, fbl and fbr on local risers next to their devices (g1 from 128 to 51 fF), and the loop measure reads the phase margin at every fall through 0 dB.
+     - loop bench on the extracted core, gain_margin at every corner (13.2 dB least); macro bench, ready_margin at slow_cold; known-answer cases measure_loop_rhp_pair and measure_loop_notch_first
+   * - C18
+     - The drawn hold stack's middle node h2 carried 56 fF of wiring and sat beside n2, and REL and RELB ran beside n1 and n2, so the warm-wake excursion on the extracted core read 18 mV against 2 mV on the schematic.
+     - high
+     - h2 is filled from d2 at out_en (MH2D and MH2T on OUTENB), its tracks lie beside the rail and held bias lines, and the control lines run at the top of each channel.
+     - macro bench on the extracted core, wake_excursion and n1_at_out_en at every corner

@@ -1,7 +1,7 @@
 sulva_ota layout
 ================
 
-The amplifier core is drawn by layout/sulva_ota.tcl, a Magic script run in batch mode. It paints the MOS devices itself as rows of finger units, takes Rc1, Rc2 (rppd) and Cc1, Cc2, Cnr (cap_cmim) from the kit's KLayout PCells, and routes everything on a fixed pattern of tracks. The GDS goes to build/layout/sulva_ota.gds and is never committed. The drawn core follows the current schematic, with the hold network (stacked hold switches and their dummies, diode ties, the gate-current cancellers MCN1 and MCN2), the four-unit replica with its 2 pF MIM on nrep and its weak reconnection, the local NOR that gates the stage currents, the stacked cascode pass and the stage-2 source switch MS78. It measures 159.1 um by 152.3 um (24,230 um2).
+The amplifier core is drawn by layout/sulva_ota.tcl, a Magic script run in batch mode. It paints the MOS devices itself as rows of finger units, takes Rc1, Rc2 (rppd) and Cc1, Cc2, Cnr (cap_cmim) from the kit's KLayout PCells, and routes everything on a fixed pattern of tracks. The GDS goes to build/layout/sulva_ota.gds and is never committed. The drawn core follows the current schematic, with the hold network (stacked hold switches and their dummies, diode ties, the gate-current cancellers MCN1 and MCN2), the four-unit replica with its 2 pF MIM on nrep and its weak reconnection, the local NOR that gates the stage currents, the stacked cascode pass and the stage-2 source switch MS78. It measures 146.5 um by 156.5 um (22,920 um2).
 
 .. image:: sulva_ota_layout.png
    :width: 600
@@ -13,12 +13,12 @@ Sizes
 
 Every size sits in the device table at the top of layout/sulva_ota.tcl: type, total w and l, number of fingers and nets, all as in the schematic. The number of fingers is the schematic's ng, so each drawn finger has the schematic's finger width. This matters more than it looks, because netgen adds parallel widths and ignores ng, so a core drawn with wider fingers still matches but simulates with other mirror ratios (see the design note on finger width). When a size changes in the schematic, its w, l and ng are copied into the table and ``make layout lvs`` shows whether the two still agree.
 
-The schematic carries estimated wire loads (CW1, CW2, CWL, CWR, CWO). A drawn block gets its real wiring from extraction instead, so these are not drawn, and LVS compares against build/layout/sulva_ota_nowire.spice, a copy of the schematic netlist without them. Once the core is signed off from its layout, the estimates are dropped from the schematic itself.
+The schematic carries no estimated wire loads. The core's wiring comes from extraction, and the models configuration simulates sulva_ota from its extracted netlist in every bench, through its layout key.
 
 Floorplan
 ---------
 
-The MOS rows stand in a column on the left, the Metal4 risers in a bank to their right, and the capacitors with two more rows in a column on the far right. The rows are listed from the bottom of the cell. Each entry of a row in the script is one unit of a device, and the device's fingers are shared out evenly over its units.
+The MOS rows stand in a column on the left, the Metal4 risers in a bank to their right, and the capacitors with one more row in a column on the far right. The rows are listed from the bottom of the cell. Each entry of a row in the script is one unit of a device, and the device's fingers are shared out evenly over its units.
 
 ====== ======================= ==========================================================================
 Row    Well                    Contents
@@ -27,24 +27,25 @@ L1     substrate               M1B and M2B (bottom segments of the pair), ABBA A
 L2     substrate               M1T and M2T (top segments of the pair), ABBA ABBA, dummies
 L3     substrate               MT1, MT1C, MR, MRC, MRS, MRQ, M7, M8, MS78, M11, MCN1
 L4     substrate               MH1, MH1D, MHL, MHLD, MHR, MTA, MTB, MH2T, MEN1, MEN2, MIN, MJN, MKN,
-                               MGN1, MGN2, MGNO
+                               MGN1, MGN2, MGNO, Rc1, Rc2
 L5     NWell on VDD            M3T and M4T between dummies, MRT, MRSP, MRQP, MCN2, one MT2 unit
 L6     NWell on VDD            M4B and M3B between dummies, MRB, MH2, MH2D, MH2X, MTAP, MTBP, one MT2 unit
 L7     NWell on VDD            M10T (3 units of 9 fingers), MSP, MEP1, MEP2, MIP, MJP, MKP, MGNT,
                                one MT2 unit
 L8     NWell on VDD            M10B (3 units of 9 fingers), MSN, one MT2 unit
-R1     (MIM)                   Cc2, 55 um square
-R2     (MIM)                   Cc1, 27 um square
-R3     (MIM)                   Cnr, 36 um square
-R4     substrate               Rc1, Rc2
-R5     NWell on tail2          M5 and M6 interdigitated, ABABABAB, dummies
+R1     (MIM)                   Cc2, 46 um x 78.3 um
+R2     (MIM)                   Cc1, 46 um x 23.7 um
+R3     (MIM)                   Cnr, 46 um x 28.2 um
+R4     NWell on tail2          M5 and M6 interdigitated, ABABABAB, dummies
 ====== ======================= ==========================================================================
 
 The pair segments keep their common centroid in each of their two rows. The load is crossed over rows L5 and L6 (M3T under M4B, M4T under M3B), so that each side of the mirror has its centroid at the middle of the pair of rows. Dummies copy their neighbour's geometry and have gate, source and drain tied to the row's well net (VSS, VDD or tail2), so that LVS drops them as shorted devices. The schematic's own dummies (MH1D, MH2X, MHLD) and the cancellers (MCN1, MCN2) are ordinary devices here and are drawn where their nets are.
 
-Rows R4 and R5 sit above the capacitors because the three MIMs take only 129 um of the column's height, while the left column needs 153 um. With all rows on the left the core came to 28,437 um2 (see the design note on the area of the redrawn core).
+Row R4 sits above the capacitors, and the capacitors are drawn 46 um wide, so that the column is about as tall as the rows beside it. With square capacitors of the current values the core came to 26,796 um2, and with all rows on the left to 28,437 um2 (see the design notes on the area of the redrawn core and on the extracted macro).
 
-Each unit has its sources strapped on Metal1 below the diffusion and its drains and gate brought up to a via row above the gate bar. Every terminal then rises on Metal2 to a Metal3 track of its net in the channel above its row. A net that leaves its row, a port or a MIM plate runs along its track to a Metal4 riser in the bank, rightwards from the left column. The tracks of rows R4 and R5 share their heights with those of rows L7 and L8, so they cross the bank on Metal5 instead and drop onto their risers through a Via4 (see the design note on the Metal3 spacing in the riser bank). The MIM bottom plates (Metal5) are reached on Metal5 and the top plates on TopMetal1 through a TopVia1 beside the riser. Every NMOS row has a p+ substrate tie along its full length, tied to VSS, and every PMOS row an n+ tie to its well net. The own rule script finds no point of an N+ area more than 11.6 um from a tie.
+Each unit has its sources strapped on Metal1 below the diffusion and its drains and gate brought up to a via row above the gate bar. Every terminal then rises on Metal2 to a Metal3 track of its net in the channel above its row. A net that leaves its row, a port or a MIM plate runs along its track to a Metal4 riser in the bank, rightwards from the left column. The tracks of row R4 share their heights with those of the top rows on the left, so they cross the bank on Metal5 instead and drop onto their risers through a Via4 (see the design note on the Metal3 spacing in the riser bank).
+
+Three lists in the script set where the sensitive nets run. The tracks of h2 (the middle node of the MH2 stack) and of the held bias lines VBP and VBNC come first above the rail (track_first), and the control lines ENABLE, OUTEN, OUTENB, REL and RELB and the stage-2 output d2 come last (track_last), so the held nodes n1 and n2 have no control line beside them. g1, d1, fbl and fbr rise on their own Metal4 risers just right of their devices (local_risers), 1.5 um apart, instead of running to the bank. This keeps the stage-1 mirror gate g1 at 51 fF of wiring, against 128 fF with a bank riser, which sets the gain margin of the Cc1 inner loop (note on the extracted macro). The MIM bottom plates (Metal5) are reached on Metal5 and the top plates on TopMetal1 through a TopVia1 beside the riser. Every NMOS row has a p+ substrate tie along its full length, tied to VSS, and every PMOS row an n+ tie to its well net. The own rule script finds no point of an N+ area more than 11.6 um from a tie.
 
 The rppd and cap_cmim cells come from layout/pcells.py, which KLayout runs from inside the Magic script with the sizes of the table. Magic reads them with ``gds readonly true``, so the GDS keeps the kit's layers, including the EXTBlock that Magic's own rppd would lack.
 
@@ -65,7 +66,7 @@ VBN    riser, gates of MT1 and MR
 VBNC   riser, source of MGN1
 VBP    riser, gate of MT2
 OUTEN  riser, gates of MEP2 and MEN2
-OUTENB riser, gates of MSP and MSN
+OUTENB riser, gates of MSP, MSN, MH2D and MH2T
 REL    riser
 RELB   riser
 ENABLE riser, gates of MEP1 and MEN1
@@ -93,47 +94,49 @@ The configuration signoff/sulva_ota.toml (kind analog) judges DRC, LVS and extra
 Results
 -------
 
-The figures below come from ``make layout lvs pex rules`` and ``signoff run signoff/sulva_ota.toml`` (SIGNOFF PASS) on the current table.
+The figures below come from ``make layout lvs pex rules`` on the current table. The sign-off of the drawn core (``signoff run signoff/sulva_ota.toml``) was last run in the clean-clone CI run named in the README.
 
 ======================================= ==============================
 Check                                   Result
 ======================================= ==============================
 KLayout DRC, kit deck                   0 errors (density and antenna rules not run)
-LVS, netgen                             match, 76 devices and 13 ports
-Area                                    24,230 um2 (159.1 um x 152.3 um)
-Wiring capacitance, extracted           1,834.3 fF (capacitance only)
+LVS, netgen                             match, 13 ports
+Area                                    22,920 um2 (146.5 um x 156.5 um)
+Wiring capacitance, extracted           1,600.8 fF (capacitance only)
 LU.b, own script                        0 violations, largest distance 11.6 um
 Wide-metal spacing, own script          0 violations
-Layout fault                            caught by LVS
 ======================================= ==============================
 
-The loop bench (unity-gain follower into 102 pF) was run with ``signoff sim signoff/sulva_ota.toml loop`` on the extracted core and, with ``--schematic``, on the schematic without its wire loads. The crossing was run with ``--corner fast_hot --at vdd=1.08``. The schematic figures agree within 0.1 dB and 0.1 degrees with those of the amplifier's design note, which were taken with the estimated wire loads.
+The loop bench (unity-gain follower into 102 pF) was run with ``signoff sim signoff/sulva_ota.toml loop --corner C`` on the extracted core and, with ``--schematic``, on the schematic. The crossing is the run at fast_hot with vdd=1.08 V, which the bench makes itself.
 
-================ ================= ================= ====================
-Corner           DC gain (dB)      fu (MHz)          Phase margin (deg)
-                 extr. / schem.    extr. / schem.    extr. / schem.
-================ ================= ================= ====================
-typical          96.2 / 96.1       3.28 / 3.25       80.4 / 78.9
-slow_cold        100.5 / 100.4     2.54 / 2.54       84.4 / 83.1
-fast_hot         90.0 / 89.6       4.32 / 4.21       73.2 / 71.3
-ff, 1.08 V, 85 C 74.3 / 74.3       3.80 / 3.71       70.3 / 70.2
-================ ================= ================= ====================
+================ ================= ================= ==================== ================
+Corner           DC gain (dB)      fu (MHz)          Phase margin (deg)   Gain margin (dB)
+                 extr. / schem.    extr. / schem.    extr. / schem.       extr. / schem.
+================ ================= ================= ==================== ================
+typical          96.2 / 96.1       2.70 / 2.69       72.5 / 71.3          14.3 / 24.3
+slow_cold        100.5 / 100.4     2.12 / 2.12       77.6 / 76.4          13.2 / 24.5
+fast_hot         90.0 / 89.6       3.44 / 3.41       64.3 / 63.1          15.3 / 24.1
+ff, 1.08 V, 85 C 74.3 / 74.3       3.08 / 3.05       64.4 / 64.3          14.7 / 20.7
+================ ================= ================= ==================== ================
 
-Unlike the first cut, the extraction costs no phase margin. It adds 0.2 to 1.7 degrees at every corner, and fu rises by up to 2%. The phase margin is read at the first 0 dB crossing, though, and the gain margin tells another story: the extracted wiring on the inner-loop nodes lifts the Cc1 pole pair over 0 dB near 13 MHz (gain margin -3.2 dB at typical, -7.1 dB at slow_cold, 0.7 dB at fast_hot, 6.2 dB at ff, 1.08 V, 85 C, against 15.4 to 16.8 dB on the schematic with its estimated wire loads). The drawn core therefore oscillates in the macro bench, and its gain margin row is pending.
+The extraction adds about a degree of phase margin and takes 6 to 11 dB of gain margin, all of it in the Cc1 inner loop. The compensation was sized on the extracted core for that reason (design note of sulva_ota, section On the drawn core). The table gives the total capacitance of each sensitive node to all other nets in build/extracted/sulva_ota.spice, and the largest parts of it.
 
-The extraction puts far more capacitance on the sensitive nodes than the schematic's estimates. The table gives the total capacitance of each node to all other nets in build/extracted/sulva_ota.spice, and the largest parts of it.
+====== ========== ======================================================
+Node   Extracted  Largest couplings (fF)
+====== ========== ======================================================
+n1     193.8 fF   VDD 29.9, nrep 26.3, m10 22.8, g2 20.3, n2 20.1
+g2     98.2 fF    n1 20.3, d2 17.9, VSS 10.9, gmid 9.0, tail2 9.0
+d2     91.6 fF    g2 17.9, tail2 10.9, nrep 9.8, OUTENB 9.3, ENABLE 7.9
+n2     90.0 fF    n1 20.1, tail2 17.7, mrep 10.4, nrd 9.2, VSS 6.6
+OUT    99.2 fF    VSS 38.1, x10 10.1, x11 9.1, OUTEN 8.7, m10 6.9
+fbr    61.1 fF    tail1 15.3, d1 11.5, VSS 10.0, INP 6.3, INN 5.0
+fbl    57.0 fF    g1 12.5, tail1 12.3, VSS 8.4, INN 7.4, d1 5.2
+g1     51.2 fF    fbl 12.5, d1 8.7, VSS 5.5, VDD 4.9, INN 4.4
+d1     49.2 fF    fbr 11.5, g1 8.7, fbl 5.2, VSS 4.9, n1 4.7
+h2     49.3 fF    VSS 11.9, VDD 9.8, VBP 7.7, VBNC 6.8, gmid 4.9
+====== ========== ======================================================
 
-====== ========== ========== ======================================================
-Node   Estimate   Extracted  Largest couplings (fF)
-====== ========== ========== ======================================================
-n1     5 fF       211.3 fF   VDD 49.3, m10 22.8, REL 20.0, n2 19.8, tail2 19.6
-fbr    3 fF       119.6 fF   tail1 23.5, d1 19.9, INP 12.7, INN 11.4, fbl 11.4
-fbl    3 fF       101.6 fF   g1 21.3, INN 13.9, tail1 12.8, VSS 12.3, c1b 12.1
-OUT    10 fF      93.8 fF    VSS 34.8, x10 10.0, OUTENB 9.4, x11 9.0, OUTEN 8.3
-n2     5 fF       88.6 fF    n1 19.8, h2 12.0, RELB 9.4, nrd 8.2, VBP 7.9
-====== ========== ========== ======================================================
-
-Much of it sits between the terminals of the many-finger devices and on the long risers that each of these nets needs. The 20 fF from REL to n1 and the 9 fF from RELB to n2 add to the charge that the hold switches put on the held nodes when they open, which the macro bench on the schematic does not see. On the extracted core the inner loop through Cc1 loses its gain margin (-3.2 dB at typical against 15.7 dB on the schematic), and the macro bench oscillates at 9.3 MHz, as the note on the extracted macro explains.
+The first drawing, with every track running to the bank in the order of first use, had 128 fF on g1, 56 fF on h2 (11.9 fF of it to n2), 20 fF from REL to n1 and 9 fF from RELB to n2. Those couplings raised the warm-wake excursion to 18 mV and made the cold wake ring at slow_cold. The note on the extracted macro gives the runs.
 
 Own rule script
 ---------------
@@ -164,4 +167,4 @@ tests/faults/ota_dropped_drain_contact.patch leaves out the drain contact of the
 Not done
 --------
 
-Resistance is not extracted, and antenna and density rules are not run. The stage-1 pair has no guard ring beyond its tie rails. The bias block is not drawn, so the loop bench takes it from its schematic. The doublet and offset benches have not been run on the extracted core.
+Resistance is not extracted, and antenna and density rules are not run. The stage-1 pair has no guard ring beyond its tie rails. The bias block and the settle detector are not drawn, so every bench takes them from their schematics. The local risers run over rows L3 and L4 on Metal4, above their tracks, and their crossings are in the extraction.

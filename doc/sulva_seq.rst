@@ -58,9 +58,9 @@ back    010   EN_BIAS, REL_BIAS, EN_SETTLE          next edge, to lines
 
 EN_SETTLE is a flop of its own. It is set on entry to any phase with bit 1 or bit 2 set and
 cleared only by the reset, so once the detector is on it stays on until PD, across a bias loss
-too. With the defaults (AMP_MIN = 19, SETTLE_RUN = 32) and both flags high from the release, the
-count alone would allow READY on edge 31, but the settle run is only full on edge 36, so READY
-rises on edge 37, 0.74 us after the release. In the macro the flag cannot be high before the
+too. With the defaults (AMP_MIN = 19, SETTLE_RUN = 48) and both flags high from the release, the
+count alone would allow READY on edge 31, but the settle run is only full on edge 52, so READY
+rises on edge 53, 1.06 us after the release. In the macro the flag cannot be high before the
 detector is turned on in the lines step, so READY comes later still.
 
 There is no time-out. A wake whose settle flag never comes stays in amp with READY low while the
@@ -81,8 +81,9 @@ Parameter  Default Reason
 ========== ======= =============================================================================
 AMP_MIN    19      the slowest warm wake measured, 0.447 us, plus 30%, counted from the earliest
                    edge on which the amp step can begin (see below)
-SETTLE_RUN 32      the cold wake at slow_cold rings inside the +-20 mV window for about 450 ns
-                   before it is within 1 mV; 16 edges raised READY 63 ns early there
+SETTLE_RUN 48      the cold wake at slow_cold rings inside the detector window before it is within
+                   1 mV; on the extracted core 32 edges raised READY up to 170 ns early in two of
+                   ten mismatch samples (note on the cold-wake settle run)
 ========== ======= =============================================================================
 
 AMP_MIN covers the small-signal part of a warm wake, which never leaves the detector window. We
@@ -92,16 +93,16 @@ falls at which READY may rise:
 ================================ ========= ===============================================================
 Case                             wake_us   Run
 ================================ ========= ===============================================================
-slow_cold, mismatch sample 10    0.447     ``make mc``, ``macro --corner slow_cold --samples 10``
-slow_cold                        0.414     ``make mc``, the nominal run beside the samples
-ss, 1.32 V, -20 C (crossing)     0.402     ``make mc``, the crossing row of the same run
+slow_cold, mismatch 9 and 10     0.456     ``make mc``, ``macro --corner slow_cold --samples 10``
+slow_cold                        0.430     ``make mc``, the nominal run beside the samples
+ss, 1.32 V, -20 C (crossing)     0.419     ``make mc``, the crossing row of the same run
 ================================ ========= ===============================================================
 
-All three are macro testbench runs on the schematic with the current amplifier and the RTL in
-d_cosim. 1.3 x 0.447 us is 0.581 us. READY cannot rise before edge 12 + AMP_MIN (the table of
+All three are macro testbench runs on the extracted amplifier core with the RTL in d_cosim.
+1.3 x 0.456 us is 0.593 us. READY cannot rise before edge 12 + AMP_MIN (the table of
 steps, with BIAS_OK already high), and the first edge can come at once after PD falls, so edge k
-comes no earlier than (k - 1) x 20 ns. We need (11 + AMP_MIN) x 20 ns of at least 0.581 us, which
-gives AMP_MIN of at least 18.06, so 19. The earlier value of 119 came from the first-cut amplifier,
+comes no earlier than (k - 1) x 20 ns. We need (11 + AMP_MIN) x 20 ns of at least 0.593 us, which
+gives AMP_MIN of at least 18.64, so 19. The earlier value of 119 came from the first-cut amplifier,
 whose warm wake took 2.007 us at slow_cold.
 
 AMP_MIN must be set again from the slowest warm wake whenever the amplifier changes.

@@ -38,9 +38,9 @@ set devices {
     MH1   nmos  4    0.5   1   {n1 REL d1}
     MH1D  nmos  2    0.5   1   {n1 RELB n1}
     MH2   pmos  4    0.13  1   {n2 RELB h2}
-    MH2D  pmos  4    0.13  1   {h2 RELB d2}
-    MH2T  nmos  0.3  0.13  1   {h2 RELB VSS}
-    MH2X  pmos  3.5  0.13  1   {n2 REL n2}
+    MH2D  pmos  4    0.13  1   {h2 OUTENB d2}
+    MH2T  nmos  0.3  0.13  1   {h2 OUTENB VSS}
+    MH2X  pmos  2    0.13  1   {n2 REL n2}
     MCN2  pmos  2.5  2     1   {VDD n2 VDD}
     MCN1  nmos  1.4  1.4   1   {VSS n1 VSS}
     MHL   nmos  4    0.3   1   {fbl REL c1b}
@@ -64,11 +64,11 @@ set devices {
     MGN2  nmos  2    0.13  1   {cas run gmid}
     MGNT  pmos  0.3  0.13  1   {gmid run VDD}
     MGNO  nmos  1    0.13  1   {cas runb VSS}
-    RC1   rppd  0.5  39.2  1   {c1a c1b}
-    RC2   rppd  2    4.4   1   {c2a c2b}
-    CC1   cmim  27   27    1   {n2 c1a}
-    CC2   cmim  55   55    1   {c2a OUT}
-    CNR   cmim  36   36    1   {nrep VSS}
+    RC1   rppd  0.5  2.5   1   {c1a c1b}
+    RC2   rppd  2    1     1   {c2a c2b}
+    CC1   cmim  46   23.7  1   {n2 c1a}
+    CC2   cmim  46   78.3  1   {c2a OUT}
+    CNR   cmim  46   28.2  1   {nrep VSS}
 }
 
 set ports {VDD VSS INP INN OUT VBN VBNC VBP OUTEN OUTENB REL RELB ENABLE}
@@ -82,7 +82,7 @@ set rows {
     nmos VSS {dummy:M1B M1B M2B M2B M1B M1B M2B M2B M1B dummy:M1B}
     nmos VSS {dummy:M1T M1T M2T M2T M1T M1T M2T M2T M1T dummy:M1T}
     nmos VSS {MT1 MT1C MR MRC MRS MRQ M7 M8 MS78 M11 MCN1}
-    nmos VSS {MH1 MH1D MHL MHLD MHR MTA MTB MH2T MEN1 MEN2 MIN MJN MKN MGN1 MGN2 MGNO}
+    nmos VSS {MH1 MH1D MHL MHLD MHR MTA MTB MH2T MEN1 MEN2 MIN MJN MKN MGN1 MGN2 MGNO RC1 RC2}
     pmos VDD {dummy:M3T M3T M4T dummy:M3T MRT MRSP MRQP MCN2 MT2}
     pmos VDD {dummy:M4B M4B M3B dummy:M4B MRB MH2 MH2D MH2X MTAP MTBP MT2}
     pmos VDD {M10T M10T M10T MSP MSP MEP1 MEP2 MIP MJP MKP MGNT MT2}
@@ -91,9 +91,21 @@ set rows {
 
 # rows stacked above the capacitors, right of the risers
 set rows_right {
-    nmos VSS {RC1 RC2}
     pmos tail2 {dummy:M5 M5 M6 M5 M6 M5 M6 M5 M6 dummy:M6}
 }
+
+# The MH2 stack's mid node h2 sits at VSS in power-down and is filled from d2 at
+# out_en, so its tracks lie between the rail and a held bias line, where its
+# swing couples no charge into n2 or d2.
+set track_first {h2 VBP VBNC g2}
+
+# The control lines swing the full supply at every power-down and wake, so their
+# tracks are kept together at the top of each channel, away from n1 and n2.
+set track_last {d2 ENABLE OUTEN OUTENB RELB REL}
+
+# The stage-1 mirror gate g1 sets the pole that limits the Cc1 inner loop, so
+# it rises next to its own devices instead of in the bank.
+set local_risers {g1 d1 fbl fbr}
 
 set pdk $env(PDK_ROOT)/ihp-sg13g2
 set out_dir build/layout
@@ -263,12 +275,23 @@ proc row {type well units x_left y_row channel side} {
         rect nwell [expr {$x_left - 0.5}] [expr {$y_row - 0.5}] [expr {$x_end + 0.5}] [expr {$top - 0.35}]
     }
 
-    # tracks, one per net, in order of first use
+    # tracks, one per net, in order of first use between those of track_first and track_last
     set nets_here {}
     foreach stub $stubs {
         set net [lindex $stub 0]
         if {$net ni $nets_here} {lappend nets_here $net}
     }
+    set ordered [lrange $nets_here 0 0]
+    foreach net $::track_first {
+        if {$net in $nets_here} {lappend ordered $net}
+    }
+    foreach net $nets_here {
+        if {$net ni $ordered && $net ni $::track_last} {lappend ordered $net}
+    }
+    foreach net $::track_last {
+        if {$net in $nets_here} {lappend ordered $net}
+    }
+    set nets_here $ordered
     set track_side($channel) $side
     set y_track [expr {$top + 0.4}]
     foreach net $nets_here {
@@ -329,9 +352,21 @@ foreach net [array names channels_of] {
 set riser_nets [lsort -unique $riser_nets]
 set x_riser [expr {$x_right + 1.5}]
 foreach net $riser_nets {
-    set riser_x($net) $x_riser
     set riser_y($net) {}
+    if {$net in $local_risers} continue
+    set riser_x($net) $x_riser
     set x_riser [expr {$x_riser + 0.6}]
+}
+
+# local risers just right of their own stubs, over the rows between
+set x_local 0.0
+foreach net $local_risers {
+    set x_stub 0.0
+    foreach key [array names track_x *,$net] {
+        set x_stub [expr {max($x_stub, [lindex $track_x($key) 1])}]
+    }
+    set x_local [expr {max($x_local + 1.5, $x_stub + 0.6)}]
+    set riser_x($net) $x_local
 }
 
 # MIM capacitors right of the risers, plates reached on Metal5 and TopMetal1
@@ -374,7 +409,7 @@ foreach key [array names track_y] {
     lassign $track_x($key) x1 x2
     set y $track_y($key)
     if {[info exists riser_x($net)] && $track_side($channel) eq "left"} {
-        set x2 $riser_x($net)
+        set x2 [expr {max($x2, $riser_x($net))}]
         via via3 $x2 [expr {$y + 0.15}]
         lappend riser_y($net) [expr {$y + 0.15}]
     }

@@ -11,7 +11,7 @@ module sulva_seq #(
     parameter int AMP_MIN = 19,
     // Cycles of settle flag in a row before READY. The cold wake at slow_cold
     // rings inside the window for about 450 ns, so 16 cycles were too few.
-    parameter int SETTLE_RUN = 32
+    parameter int SETTLE_RUN = 48
 ) (
     input  logic CLK,
     input  logic PD,

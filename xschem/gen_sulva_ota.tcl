@@ -16,18 +16,16 @@ array set pin_offset {
     pmos {D {20 30} G {-20 0} S {20 -30} B {20 0}}
     rppd {P {0 -30} M {0 30}}
     cmim {PLUS {0 -30} MINUS {0 30}}
-    capa {P {0 -30} M {0 30}}
 }
 array set symbol_file {
     nmos sg13g2_pr/sg13_lv_nmos.sym
     pmos sg13g2_pr/sg13_lv_pmos.sym
     rppd sg13g2_pr/rppd.sym
     cmim sg13g2_pr/cap_cmim.sym
-    capa capa.sym
 }
 
 # device table: group, then name kind size nets reason
-# MOS nets are D G S B, rppd P M, cmim PLUS MINUS, capa P M.
+# MOS nets are D G S B, rppd P M, cmim PLUS MINUS.
 # The reason is printed beside the device in the schematic.
 set groups {}
 proc group {title devices} {
@@ -57,7 +55,7 @@ group "n1 replica" {
     MRB   pmos  {w=4u l=0.5u ng=4}       {nrd nrd mrep VDD}       {diode}
     MRS   nmos  {w=0.3u l=2u ng=1}       {nrep REL nrd VSS}       {weak, nrep leaves the held n1 level slowly}
     MRSP  pmos  {w=0.3u l=2u ng=1}       {nrep RELB nrd VDD}      {other half of the gate}
-    CNR   cmim  {w=36u l=36u}            {nrep VSS}               {2 pF, keeps nrep still at AC}
+    CNR   cmim  {w=46u l=28.2u}          {nrep VSS}               {2 pF, keeps nrep still at AC}
     MRQ   nmos  {w=2u l=0.5u ng=1}       {nrep RELB n1 VSS}       {nrep held on n1, so stage 2 stays balanced}
     MRQP  pmos  {w=2u l=0.5u ng=1}       {nrep REL n1 VDD}        {other half}
 }
@@ -79,18 +77,18 @@ group "output legs" {
     MSN   pmos  {w=20u l=0.2u ng=4}      {x11 OUTENB OUT VDD}     {M11 leg, source on LINE}
 }
 group "compensation" {
-    CC1   cmim  {w=27u l=27u}            {n2 c1a}                 {1.12 pF, rule with the Cc2 doublet at 1.1 fu}
-    RC1   rppd  {w=0.5u l=39.2u}         {c1a c1b}                {20.3 kOhm, rule CL/(gm3 Cc2) less 11.1 kOhm of fbl and MHL}
-    CC2   cmim  {w=55u l=55u}            {c2a OUT}                {4.6 pF, sets fu}
-    RC2   rppd  {w=2u l=4.4u}            {c2a c2b}                {0.6 kOhm, rule f/(1.1 gm1) less 9.1 kOhm of fbr and MHR}
+    CC1   cmim  {w=46u l=23.7u}          {n2 c1a}                 {1.76 pF, holds fu under the Cc2 doublet}
+    RC1   rppd  {w=0.5u l=2.5u}          {c1a c1b}                {1.3 kOhm, drawn gain margin, rule gave 20.3 kOhm}
+    CC2   cmim  {w=46u l=78.3u}          {c2a OUT}                {5.5 pF, phase margin at fast_hot}
+    RC2   rppd  {w=2u l=1u}              {c2a c2b}                {0.2 kOhm, with fbr and MHR puts the doublet over fu}
 }
 group "hold switches" {
     MH1   nmos  {w=4u l=0.5u ng=1}       {n1 REL d1 VSS}          {d1 to n1, off at Vgs -0.5 V}
     MH1D  nmos  {w=2u l=0.5u ng=1}       {n1 RELB n1 VSS}         {half-size dummy, takes back the MH1 charge}
     MH2   pmos  {w=4u l=0.13u ng=1}      {n2 RELB h2 VDD}         {d2 to n2, in series with MH2D}
-    MH2D  pmos  {w=4u l=0.13u ng=1}      {h2 RELB d2 VDD}         {d2 sits at VDD in power-down}
-    MH2T  nmos  {w=0.3u l=0.13u ng=1}    {h2 RELB VSS VSS}        {mid node to VSS, so MH2 is off hard}
-    MH2X  pmos  {w=3.5u l=0.13u ng=1}    {n2 REL n2 VDD}          {dummy for MH2, sized on the wake}
+    MH2D  pmos  {w=4u l=0.13u ng=1}      {h2 OUTENB d2 VDD}       {d2 at VDD in power-down, h2 filled at out_en}
+    MH2T  nmos  {w=0.3u l=0.13u ng=1}    {h2 OUTENB VSS VSS}      {mid node to VSS, so MH2 is off hard}
+    MH2X  pmos  {w=2u l=0.13u ng=1}      {n2 REL n2 VDD}          {dummy for MH2 alone at rel_amp, sized on the wake}
     MCN2  pmos  {w=2.5u l=2u ng=1}       {VDD n2 VDD VDD}         {n2 hold, its gate current cancels M11}
     MCN1  nmos  {w=1.4u l=1.4u ng=1}     {VSS n1 VSS VSS}         {its gate current cancels that of M10}
     MHL   nmos  {w=4u l=0.3u ng=1}       {fbl REL c1b VSS}        {Cc1 at fbl, its resistance is part of R1}
@@ -121,13 +119,6 @@ group "cascode gating" {
     MGNT  pmos  {w=0.3u l=0.13u ng=1}    {gmid run VDD VDD}       {mid node to VDD when off}
     MGNO  nmos  {w=1u l=0.13u ng=1}      {cas runb VSS VSS}       {cascodes off}
 }
-group "wire loads, estimates" {
-    CW1   capa  {value=5f}               {n1 VSS}                 {estimate}
-    CW2   capa  {value=5f}               {n2 VSS}                 {estimate}
-    CWL   capa  {value=3f}               {fbl VSS}                {estimate}
-    CWR   capa  {value=3f}               {fbr VSS}                {estimate}
-    CWO   capa  {value=10f}              {OUT VSS}                {estimate}
-}
 
 # instance attributes
 proc attributes {name kind size} {
@@ -149,10 +140,6 @@ proc attributes {name kind size} {
             foreach item $size { lassign [split $item =] key value; set $key $value }
             return "name=$name model=cap_cmim w=$w l=$l m=1 spiceprefix=X"
         }
-        capa {
-            foreach item $size { lassign [split $item =] key value; set $key $value }
-            return "name=$name m=1 value=$value footprint=1206 device=\\\"estimated wire load\\\""
-        }
     }
 }
 
@@ -164,7 +151,6 @@ proc label {x y net {flip 0}} {
 set label_count 0
 set body ""
 append body "T {Generated by gen_sulva_ota.tcl from its device table. Edit the script, not this file.} -40 -260 0 0 0.4 0.4 {}\n"
-append body "T {Wire loads CW* are estimates.} -40 -220 0 0 0.3 0.3 {}\n"
 
 # ports, one column at the left
 set y 0

@@ -1,7 +1,8 @@
-measure test: a good phase margin at 1 MHz, but a pole pair with Q 20 at 10 MHz lifts the loop to +6 dB at -180 degrees
+measure test: a good phase margin at 1 MHz, but a pole pair with Q 20 at 10 MHz lifts the loop to +6 dB at -180 degrees and falls through 0 dB again at -237 degrees
 * expect dc_gain_db 56.99 0.01
 * expect ugf_mhz 1.0103 0.002
-* expect phase_margin_deg 89.76 0.05
+* expect unity_falls 2 0
+* expect phase_margin_deg -57.27 0.5
 * expect gain_margin_db -6.020 0.05
 
 va a 0 dc 0 ac 1

@@ -9,7 +9,7 @@ module tb_sulva_seq;
     localparam integer RISE_OUT_EN   = 11;
     localparam integer RISE_REL_AMP  = 12;
     localparam integer AMP_MIN       = 19;
-    localparam integer SETTLE_RUN    = 32;
+    localparam integer SETTLE_RUN    = 48;
     // With the settle flag high from the release, the run is full
     // SETTLE_RUN + 2 edges after the bias step begins, later than the amp
     // count, so READY waits for the run.
@@ -257,7 +257,7 @@ module tb_sulva_seq;
         settle_value = 2'b11;
         phase_value = phase_start;
         count_value = count_start;
-        run_value = 6'd32;
+        run_value = 6'd48;
         on_value = 1'b1;
         begin_case($sformatf("start from phase %b, count %0d, synchronisers %b %b",
                              phase_value, count_value, reset_value, bias_value));
