@@ -169,24 +169,23 @@ The macro testbench runs the core as transistors with the RTL in d_cosim: a supp
 a cold wake, 20 us of power-down, a warm wake and ten kicks. The PD-low deck
 (``benches/macro_pdlow.sp``) ramps the supply with PD low, so the first wake comes straight from
 power-up, and then gives two kicks. The table gives ready_margin_ns in ns, READY's rise less the
-last entry of LINE into final +- 1 mV, for each wake. Every figure is from the schematic with the
-current amplifier and AMP_MIN = 19, one run of ``signoff sim signoff/sulva.toml macro --corner C``
-(or ``macro_pdlow``). The run at slow_cold includes its crossing at 1.32 V, and the run at typical
-its copy at 1.32 V, because the crossing rows are run at whichever corner is asked for.
+last entry of LINE into final +- 1 mV, for each wake. Every figure is from the clean-clone CI run
+named in the README (``signoff run signoff/sulva.toml``), with the amplifier core extracted from its
+layout, AMP_MIN = 19 and SETTLE_RUN = 48. The run at slow_cold includes its crossing at 1.32 V.
 
 =================== ========= ========= ========= ======= ======================
 Corner              cold wake warm wake PD-low    wake_us CPU seconds (ngspice)
 =================== ========= ========= ========= ======= ======================
-typical             573       543       333       0.368   207, PD-low 58
-typical, 1.32 V     579       548                 0.363   222
-slow_cold           496       517       498       0.414   186, PD-low 58
-ss, 1.32 V, -20 C   551       529                 0.402   197
+typical             801       839       629       0.392   324, PD-low 108
+slow_cold           506       841       488       0.430   334, PD-low 128
+ss, 1.32 V, -20 C   758       852                 0.419   322
+fast_hot            805       818       192       0.413   317, PD-low 116
 =================== ========= ========= ========= ======= ======================
 
-Every margin is positive and READY never missed a wake (wakes_unready 0). The kicks never dropped
-READY (kicks_met 10 of 10 in every macro run). The warm wakes now end on the settle run rather than
-on AMP_MIN, so READY comes about 0.5 us after LINE is within 1 mV, about 0.93 us after PD falls.
-The macro benches were not run at fast_hot with this count.
+Every margin is positive, and the kicks never dropped READY (kicks_met 10 of 10 in every macro
+run). The warm wakes end on the settle run rather than on AMP_MIN, so READY comes about 0.8 us after
+LINE is within 1 mV, about 1.2 us after PD falls. Over the ten mismatch samples of ``make mc`` at
+slow_cold the least cold-wake margin is 150 ns.
 
 Verification
 ------------

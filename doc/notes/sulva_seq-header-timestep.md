@@ -138,3 +138,25 @@ trapezoidal rule saves a quarter of the iterations and trtol=70 half of the time
 past the stop.
 
 Because the KLU version stopped at fast_hot too, where the power-down current is judged, the testbench in the product stays on the default solver and its earlier timeline, which ran through at typical and fast_hot in the last clean-clone CI run and stops at slow_cold. The awake line stays on the pending list.
+
+## After the settle run went to 48 edges
+
+The current testbench (default solver, ``tran 1n 7.8u``) ran through at fast_hot with the 32-edge
+sequencer and the extracted amplifier core (``signoff sim signoff/sulva.toml standby --corner
+fast_hot``): pd_current_ua 0.550, active_uw 430.5, line_awake_error_mv 0.145. With SETTLE_RUN at 48
+the gate netlist of the sequencer changed, and in the clean-clone CI run the testbench stopped with
+"timestep too small" at every corner during the cold wake: 1.78 us at typical (node pd), 1.95 us at
+slow_cold and 1.70 us at fast_hot (node tap), after 263, 339 and 246 s of CPU.
+
+Hand runs of the CI run folders, one change each:
+
+| Change | Result |
+|---|---|
+| ``rshunt=1e12``, typical | past the cold wake, stopped at 5.12 us on the warm wake after 815 s |
+| maximum step 0.5 ns (``tran 1n 7.8u 0 0.5n``), typical and fast_hot | past the stop points, still running after 21 CPU minutes |
+| the 32-edge sequencer netlist in the same decks, typical and fast_hot | past the stop points, still running after 20 CPU minutes, when they were stopped |
+
+So the stop again follows the step sequence and not the circuit. The power-down current, the active
+power and the awake line stand on the pending list with their last figures until the testbench is
+made robust, and the settle run stays at 48 edges, because READY rose early in two of ten mismatch
+samples with 32 (note on the cold-wake settle run).
