@@ -1,7 +1,7 @@
 sulva_ota layout
 ================
 
-The amplifier core is drawn by layout/sulva_ota.tcl, a Magic script run in batch mode. It paints the MOS devices itself as rows of finger units, takes Rc1, Rc2 (rppd) and Cc1, Cc2, Cnr (cap_cmim) from the kit's KLayout PCells, and routes everything on a fixed pattern of tracks. The GDS goes to build/layout/sulva_ota.gds and is never committed. The drawn core follows the current schematic, with the hold network (stacked hold switches and their dummies, diode ties, the gate-current cancellers MCN1 and MCN2), the four-unit replica with its 2 pF MIM on nrep and its weak reconnection, the local NOR that gates the stage currents, the stacked cascode pass and the stage-2 source switch MS78. It measures 146.5 um by 156.5 um (22,920 um2).
+The amplifier core is drawn by layout/sulva_ota.tcl, a Magic script run in batch mode. It paints the MOS devices itself as rows of finger units, takes Rc1, Rc2 (rppd) and Cc1, Cc2, Cnr (cap_cmim) from the kit's KLayout PCells, and routes everything on a fixed pattern of tracks. The GDS goes to build/layout/sulva_ota.gds and is never committed. The drawn core follows the current schematic, with the hold network (stacked hold switches and their dummies, diode ties, the gate-current cancellers MCN1 and MCN2), the four-unit replica with its 2 pF MIM on nrep and its weak reconnection, the local NOR that gates the stage currents, the stacked cascode pass and the stage-2 source switch MS78. It measures 146.5 um by 156.5 um (22,925 um2).
 
 .. image:: sulva_ota_layout.png
    :width: 600
@@ -101,7 +101,7 @@ Check                                   Result
 ======================================= ==============================
 KLayout DRC, kit deck                   0 errors (density and antenna rules not run)
 LVS, netgen                             match, 13 ports
-Area                                    22,920 um2 (146.5 um x 156.5 um)
+Area                                    22,925 um2 (146.5 um x 156.5 um)
 Wiring capacitance, extracted           1,600.8 fF (capacitance only)
 LU.b, own script                        0 violations, largest distance 11.6 um
 Wide-metal spacing, own script          0 violations
