@@ -10,7 +10,7 @@ rtap tap_source tap 20k
 ctap tap 0 0.5p
 cline line 0 100p
 
-* PD: cold wake at 1.2 us, power-down from 3.5 us, warm wake at 5 us, READY about 2.6 us later
+* PD: cold wake at 1.2 us, power-down from 3.5 us, warm wake at 5 us, READY about 1.2 us later
 vpd pd_source 0 pwl(0 0 1u {vdd} 1.2u {vdd} 1.2005u 0 3.5u 0 3.5005u {vdd} 5u {vdd} 5.0005u 0)
 rpd pd_source pd 50
 
@@ -25,9 +25,10 @@ cready ready 0 5f
 .control
 set num_threads=1
 save v(ready) v(line) v(vdd) i(vsupply)
-* With a ceiling of 2 ns or 4 ns on the time step the run stops with "timestep too small"
-* 0.1 us into the cold wake, so the ceiling stays at 1 ns.
-tran 1n 7.8u
+* The time step is held to 0.5 ns. With 1 ns the run stopped with "timestep too small" during
+* the cold wake at every corner once the sequencer's settle run went to 48 edges, and with 2 ns
+* or 4 ns it stopped 0.1 us into the cold wake. The cost is about 25 CPU minutes a corner.
+tran 1n 7.8u 0 0.5n
 
 * every measure starts from a value that fails the check below
 let supply_pd = 1
