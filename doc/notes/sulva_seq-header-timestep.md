@@ -153,10 +153,20 @@ Hand runs of the CI run folders, one change each:
 | Change | Result |
 |---|---|
 | ``rshunt=1e12``, typical | past the cold wake, stopped at 5.12 us on the warm wake after 815 s |
-| maximum step 0.5 ns (``tran 1n 7.8u 0 0.5n``), typical and fast_hot | past the stop points, still running after 21 CPU minutes |
+| maximum step 0.5 ns (``tran 1n 7.8u 0 0.5n``) | ran through at typical and fast_hot, 1546 and 1499 s of CPU; stopped at slow_cold at 2.49 us (node tap) in the clean-clone CI run |
 | the 32-edge sequencer netlist in the same decks, typical and fast_hot | past the stop points, still running after 20 CPU minutes, when they were stopped |
 
-So the stop again follows the step sequence and not the circuit. The power-down current, the active
-power and the awake line stand on the pending list with their last figures until the testbench is
-made robust, and the settle run stays at 48 edges, because READY rose early in two of ten mismatch
-samples with 32 (note on the cold-wake settle run).
+So the stop again follows the step sequence and not the circuit. A smaller ceiling on the step gets
+typical and fast_hot through, where the power-down current and the active power are judged, but not
+slow_cold. **Partial fix.** The testbench now holds the step to 0.5 ns. The hand runs read:
+
+| Corner | pd_current_ua | active_uw | line_awake_error_mv | ready_us | CPU |
+|---|---|---|---|---|---|
+| typical | 0.034 | 269.8 | 0.069 | 6.231 | 1546 s |
+| fast_hot | 0.549 | 430.5 | 0.145 | 6.231 | 1499 s |
+
+A hand run that was meant for slow_cold read figures as well, but its deck still set the supply
+sources to 1.2 V, so it was not a slow_cold run and is not counted. The awake line stays on the
+pending list for slow_cold. The settle run stays at 48 edges, because READY rose early in two of
+ten mismatch samples with 32 (note on the cold-wake settle run). The testbench now takes about 25
+CPU minutes a corner, over the 6 minutes that it is allowed, so that limit stays open.
