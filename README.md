@@ -59,7 +59,9 @@ The sign-off table of the last clean-clone CI run is runs/signoff.md, written fr
 | Settle window edges (settle) | 10 to 40 mV each side | +33.1 / -31.9 mV (fast_hot) | | met |
 | Settle delay, 5 mV overdrive (settle) | at most 100 ns | 54.7 ns (slow_cold) | | met |
 | Sequencer share of the power-down current (seqleak) | at most 0.3 uA | 0.136 uA | | met |
-| Power-down current at fast_hot, active power at typical, LINE when awake (standby) | 1 uA, 800 uW, 1 mV | no figure | | the bench stops at every corner (pending) |
+| Power-down current at fast_hot (standby) | at most 1 uA | 0.549 uA | | met |
+| Active power at typical (standby) | at most 800 uW | 270 uW | | met |
+| LINE against the tap when awake (standby) | at most 1 mV | no figure at slow_cold | 0.069 mV (typical), 0.145 mV (fast_hot) | the bench stops at slow_cold (pending) |
 
 On the drawn core (signoff/sulva_ota.toml): DRC and LVS pass, the area is 22,925 um2 against its 25,000 um2 goal, and the extracted loop reads at least 13.2 dB of gain margin and 64.3 degrees of phase margin over the corners and at ff, 1.08 V. The compensation was sized on the extracted core, and Rc1 and Rc2 depart from the cancellation rule for that reason (design note of sulva_ota, section On the drawn core).
 
@@ -77,7 +79,7 @@ The tests are the own measurement tests, the own layout-rule measure, the sequen
 
 The project needs the tools of the chip machine on its PATH, which no package provides: ngspice 45 with XSPICE and d_cosim, xschem, Yosys, Icarus Verilog, Magic, KLayout, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under PDK_ROOT and a Python with the klayout module in PYTHON_EXE. CI stops with a message that names any of them that is missing. The clone must sit beside the folder shared/ of the project (../shared), whose locked files `signoff` compares with the copies in signoff/.
 
-`signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off: `.ci/run` on a clean clone of this version ends SIGNOFF OPEN for sulva, with every failed item on the pending list, and SIGNOFF PASS for the drawn core sulva_ota. The last such run (commit b5d54b2) took about 11 minutes on 8 cores, because the standby bench stops early at every corner, and ended with 26 of the 36 items of the spec check passed.
+`signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off: `.ci/run` on a clean clone of this version ends SIGNOFF OPEN for sulva, with every failed item on the pending list, and SIGNOFF PASS for the drawn core sulva_ota. The last such run took about 27 minutes on 8 cores, most of it in the standby bench (about 25 CPU minutes a corner), and ended with 28 of the 36 items of the spec check passed.
 
 Other targets: `make corners` runs every bench at the three corners, `make crossings` the crossing points and the passives against the transistors (crossings/passives.toml), and `make mc` the mismatch runs (offset at typical over 30 samples, macro and loop at slow_cold over 10), each writing its log under runs/. `make layout lvs pex rules` draws the core, checks it and runs the own LU.b and wide-metal measure. `make test` runs the own tests alone.
 

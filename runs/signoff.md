@@ -1,6 +1,6 @@
 # SULVA sign-off table
 
-Written by `signoff run signoff/sulva.toml` in the clean-clone CI run of commit b5d54b2 (amplifier core extracted from its layout, capacitance only, the other blocks from their schematics). The verdict was SIGNOFF OPEN with 26 of 36 spec items passed and every failed item on the pending list, and `signoff run signoff/sulva_ota.toml` on the drawn core gave SIGNOFF PASS (area 22,925 um2). The table is the one that signoff writes, copied unchanged.
+Written by `signoff run signoff/sulva.toml` in the clean-clone CI run of commit 44d233c (amplifier core extracted from its layout, capacitance only, the other blocks from their schematics). The verdict was SIGNOFF OPEN with 28 of 36 spec items passed and every failed item on the pending list, and `signoff run signoff/sulva_ota.toml` on the drawn core gave SIGNOFF PASS (area 22,925 um2). The table is the one that signoff writes, copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -9,8 +9,8 @@ Written by `signoff run signoff/sulva.toml` in the clean-clone CI run of commit 
 | Wake-up from PD release after 20 us of power-down to within 1 mV of final, whole macro | at most 2 | 0.43 | us | slow_cold | 0.392 | 0.43 | met on the schematic |
 | Recovery from a discharged 2 pF kick to within 1 mV, extracted core | at most 300 | 225 | ns | slow_cold | 156 | 225 | met on the schematic |
 | Input offset sigma, untrimmed | at most 3 | 1.6768 | mV | typical, sigma of 30 samples | 1.6768 | 1.6768 | met on the schematic |
-| Power-down supply current, whole macro with its clock running | at most 1 |  | uA |  |  |  | not measured |
-| Active power, whole macro with its sequencer as gates | at most 800 |  | uW |  |  |  | not measured |
+| Power-down supply current, whole macro with its clock running | at most 1 | 0.54895 | uA | fast_hot | 0.54895 | 0.54895 | met on the schematic |
+| Active power, whole macro with its sequencer as gates | at most 800 | 269.83 | uW | typical | 269.83 | 269.83 | met on the schematic |
 | Kicks after which READY is high and the line is back within 1 mV before the next one, of 10 | at least 10 | 10 | kicks | typical | 10 | 10 | met on the schematic |
 | Kicks after which READY is high and the line is back within 1 mV before the next one, of 10, every corner | at least 10 | 10 | kicks | typical | 10 | 10 | met on the schematic |
 | Beta-multiplier start-up to 95% of its final current, worse of a supply ramp and a PD release | at most 2 | 1.103 | us | slow_cold | 0.61358 | 1.103 | met on the schematic |
