@@ -21,12 +21,12 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - About a dozen flops leaking 20 to 40 nA each at fast_hot may take more than the sequencer's 0.3 uA share.
      - high
      - The sequencer is kept small (one state register, two synchronisers). A PMOS header is the fallback if the share is exceeded.
-     - seqleak bench, sequencer_pd_ua at fast_hot (project row, at most 0.3 uA), missed at 0.49 uA, so the header is still to be built
+     - seqleak bench, sequencer_pd_ua at fast_hot (project row, at most 0.3 uA): missed at 0.49 uA without a header, 0.136 uA with the PMOS header of C8 in the last clean-clone CI run
    * - R3
      - On the first wake every held node is at 0 V, the beta multiplier can collapse when the lines are reconnected, the line slews for over 1 us, and a fixed short count raises READY early.
      - high
      - bias_ok gates the release of the bias lines, the start-up leg stays armed until the lines are charged, por_n resets the sequencer at power-up, and every wake waits the full count before READY (see S1).
-     - macro bench cold wake, ready_margin_ns (project row, at least 0 ns), which is still missed at slow_cold (READY 1.4 us early, see the note on the cold wake); startup bench case 3
+     - macro bench cold wake, ready_margin_ns (project row, at least 0 ns), once 1.4 us early at slow_cold (note on the cold wake) and met since the settle detector (C2), 506 ns least in the last clean-clone CI run; startup bench case 3
    * - R4
      - A PD runt or a random power-up state resets only some flops, and with the clock gated in the READY state nothing corrects it.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - With the first-cut capacitors the output pole and the doublets land below fu, and the phase margin is 45 to 53 degrees.
      - high
      - fu of 5 MHz, Cc2/Cc1 near 6, stage-3 current chosen so that both doublets sit between 1.2 and 1.4 fu, Rc set by the cancellation rule less the node and switch resistance.
-     - loop bench, phase_margin_deg, ugf_mhz and the doublets at each corner
+     - loop bench, phase_margin_deg, ugf_mhz and the doublets at each corner: the phase margin is at least 64.3 degrees and both doublets are above fu, but fu is 2.1 to 3.4 MHz and the Rc values are not the rule's (C6, C17)
    * - R6
      - The wake figure found the wrong crossing (the last exit over the whole run, or the PD droop).
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - n1 and n2 drift when isolated, and the M10 gate shares charge with n1 at wake, so the line jumps 10 to 40 mV.
      - high
      - The M10 and M11 gates stay on n1 and n2, a series switch in each output leg opens the line, and out_en closes one cycle before rel_amp.
-     - macro bench, LINE excursion after rel_amp and n1, n2 against their operating values, both wakes. The warm-wake excursion is still 43 to 67 mV against the 5 mV of the plan
+     - macro bench, LINE excursion after rel_amp and n1, n2 against their operating values, both wakes. The warm-wake excursion was 43 to 67 mV against the 5 mV of the plan, and reads 2.5 to 4.0 mV on the extracted core after C1 and C18
    * - R8
      - The stage-1 stack does not fit at slow_cold with long-channel PMOS thresholds, and a 0.2 um pair adds 2.4 mV of offset.
      - high

@@ -45,7 +45,7 @@ Row R4 sits above the capacitors, and the capacitors are drawn 46 um wide, so th
 
 Each unit has its sources strapped on Metal1 below the diffusion and its drains and gate brought up to a via row above the gate bar. Every terminal then rises on Metal2 to a Metal3 track of its net in the channel above its row. A net that leaves its row, a port or a MIM plate runs along its track to a Metal4 riser in the bank, rightwards from the left column. The tracks of row R4 share their heights with those of the top rows on the left, so they cross the bank on Metal5 instead and drop onto their risers through a Via4 (see the design note on the Metal3 spacing in the riser bank).
 
-Three lists in the script set where the sensitive nets run. The tracks of h2 (the middle node of the MH2 stack) and of the held bias lines VBP and VBNC come first above the rail (track_first), and the control lines ENABLE, OUTEN, OUTENB, REL and RELB and the stage-2 output d2 come last (track_last), so the held nodes n1 and n2 have no control line beside them. g1, d1, fbl and fbr rise on their own Metal4 risers just right of their devices (local_risers), 1.5 um apart, instead of running to the bank. This keeps the stage-1 mirror gate g1 at 51 fF of wiring, against 128 fF with a bank riser, which sets the gain margin of the Cc1 inner loop (note on the extracted macro). The MIM bottom plates (Metal5) are reached on Metal5 and the top plates on TopMetal1 through a TopVia1 beside the riser. Every NMOS row has a p+ substrate tie along its full length, tied to VSS, and every PMOS row an n+ tie to its well net. The own rule script finds no point of an N+ area more than 11.6 um from a tie.
+Three lists in the script set where the sensitive nets run. The tracks of h2 (the middle node of the MH2 stack), of the held bias lines VBP and VBNC and of the stage-2 mirror gate g2 come first above the rail (track_first), and the stage-2 output d2 and the control lines ENABLE, OUTEN, OUTENB, REL and RELB come last (track_last), so the held nodes n1 and n2 have no control line beside them. g1, d1, fbl and fbr rise on their own Metal4 risers just right of their devices (local_risers), 1.5 um apart, instead of running to the bank. This keeps the stage-1 mirror gate g1 at 51 fF of wiring, against 128 fF with a bank riser, which sets the gain margin of the Cc1 inner loop (note on the extracted macro). The MIM bottom plates (Metal5) are reached on Metal5 and the top plates on TopMetal1 through a TopVia1 beside the riser. Every NMOS row has a p+ substrate tie along its full length, tied to VSS, and every PMOS row an n+ tie to its well net. The own rule script finds no point of an N+ area more than 11.6 um from a tie.
 
 The rppd and cap_cmim cells come from layout/pcells.py, which KLayout runs from inside the Magic script with the sizes of the table. Magic reads them with ``gds readonly true``, so the GDS keeps the kit's layers, including the EXTBlock that Magic's own rppd would lack.
 

@@ -96,7 +96,8 @@ set rows_right {
 
 # The MH2 stack's mid node h2 sits at VSS in power-down and is filled from d2 at
 # out_en, so its tracks lie between the rail and a held bias line, where its
-# swing couples no charge into n2 or d2.
+# swing couples no charge into n2 or d2. g2 follows, so that it is kept apart
+# from d2, which goes last.
 set track_first {h2 VBP VBNC g2}
 
 # The control lines swing the full supply at every power-down and wake, so their
@@ -104,7 +105,8 @@ set track_first {h2 VBP VBNC g2}
 set track_last {d2 ENABLE OUTEN OUTENB RELB REL}
 
 # The stage-1 mirror gate g1 sets the pole that limits the Cc1 inner loop, so
-# it rises next to its own devices instead of in the bank.
+# it and its stage-1 neighbours rise next to their own devices instead of in the
+# bank. They must be nets of the rows on the left only.
 set local_risers {g1 d1 fbl fbr}
 
 set pdk $env(PDK_ROOT)/ihp-sg13g2
@@ -366,6 +368,7 @@ foreach net $local_risers {
         set x_stub [expr {max($x_stub, [lindex $track_x($key) 1])}]
     }
     set x_local [expr {max($x_local + 1.5, $x_stub + 0.6)}]
+    if {$x_local > $x_right + 0.9} {error "local riser $net runs into the riser bank"}
     set riser_x($net) $x_local
 }
 

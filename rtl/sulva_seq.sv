@@ -10,7 +10,8 @@ module sulva_seq #(
     // the schematic plus 30% (the sequencer design note lists the runs).
     parameter int AMP_MIN = 19,
     // Cycles of settle flag in a row before READY. The cold wake at slow_cold
-    // rings inside the window for about 450 ns, so 16 cycles were too few.
+    // rings inside the window before it is within 1 mV, and with the drawn
+    // core 32 cycles raised READY early in mismatch samples.
     parameter int SETTLE_RUN = 48
 ) (
     input  logic CLK,
