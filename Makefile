@@ -15,7 +15,7 @@ LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xsche
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 DRAWN := build/layout/sulva_ota.gds build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 
-.PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture
+.PHONY: all build sim corners crossings mc long_sleep test check signoff clean layout lvs pex rules picture
 all: build
 
 build: $(LEAVES) $(SEQ) $(DRAWN)
@@ -120,6 +120,11 @@ mc: build
 	  tclsh tools/samples.tcl build/mc/slow_cold/spec macro.wake_us macro.ready_margin_ns \
 	    macro.ready_margin_cold_ns macro.excursion_warm_mv macro.kick_ns loop.dc_gain_db loop.phase_margin_deg || status=1; \
 	  exit $$status; } 2>&1 | tee runs/mc.log
+
+# one wake after 1 ms of power-down at fast_hot, transistors, recorded outside CI
+long_sleep: build
+	mkdir -p runs
+	signoff sim crossings/long_sleep.toml long_sleep --corner fast_hot --out build/long_sleep 2>&1 | tee runs/long_sleep.log
 
 # own tests: measures, the own layout rules and the sequencer
 test: build rules
