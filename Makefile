@@ -15,12 +15,15 @@ LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xsche
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 DRAWN := build/layout/sulva_ota.gds build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 
-.PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture
+.PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture schematics venv datasheet
 all: build
 
 build: $(LEAVES) $(SEQ) $(DRAWN)
 
-# leaf schematics
+# leaf schematics, drawn by their scripts and netlisted by xschem
+xschem/%.sch: xschem/gen_%.tcl xschem/draw.tcl
+	tclsh $<
+
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
@@ -86,6 +89,42 @@ picture: $(OTA_GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(OTA_GDS) \
 		-rd png=doc/sulva_ota_layout.png -r layout/png.py
 
+# pictures of the leaf schematics, committed with their scripts
+SCHEMATIC_PNG := doc/sulva_ota_schematic.png doc/sulva_bias_schematic.png doc/sulva_settle_schematic.png
+VENV_STAMP := build/venv/installed
+
+# picture size and drawing area of each schematic
+VIEW_sulva_ota := 2400 1530 -520 -850 2450 1000
+VIEW_sulva_bias := 2400 1460 -520 -850 2350 850
+VIEW_sulva_settle := 2400 950 -520 -850 2450 300
+
+schematics: $(SCHEMATIC_PNG)
+
+doc/%_schematic.png: xschem/%.sch $(VENV_STAMP)
+	mkdir -p build/doc $(HOME)/.xschem
+	rm -f build/doc/$*.svg
+	xschem -n -x -q --tcl 'set undo_type memory; set dark_colorscheme 0' --rcfile $(XSCHEMRC) -o build/doc \
+		--command 'xschem print svg build/doc/$*.svg $(VIEW_$*)' $< > build/doc/$*.log 2>&1
+	rsvg-convert -w 1800 -b white build/doc/$*.svg -o build/doc/$*.png
+	build/venv/bin/python -c 'import sys; from PIL import Image; Image.open(sys.argv[1]).convert("RGB").quantize(16).save(sys.argv[2], optimize=True)' \
+		build/doc/$*.png $@
+
+# Python with matplotlib for the datasheet plots, from PyPI
+$(VENV_STAMP): tools/requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r tools/requirements.txt
+	touch $@
+
+venv: $(VENV_STAMP)
+
+# datasheet from the last sign-off run; RUN, DRAWN and WAVES name other run folders
+RUN ?= build/signoff/sulva
+DRAWN ?= build/signoff/sulva_ota
+WAVES ?= $(RUN)
+
+datasheet: $(VENV_STAMP) $(SCHEMATIC_PNG)
+	tclsh tools/datasheet.tcl $(RUN) $(DRAWN) $(WAVES)
+
 # own measure of LU.b and the wide-metal spacing: its tests, then the drawn core
 rules: $(OTA_GDS)
 	$(PYTHON_EXE) tests/run_rules.py
@@ -132,8 +171,13 @@ test: build rules
 check: test signoff
 
 # the whole sign-off: every bench at every corner, then the drawn core
+# The commit and command of each run are written beside its folder for the datasheet, ahead of
+# the run, because signoff empties the folder when it starts.
 signoff: build
+	mkdir -p build/signoff
+	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty)" "signoff run $(CONFIG)" > build/signoff/sulva.made_by.txt
 	signoff run $(CONFIG)
+	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty)" "signoff run signoff/sulva_ota.toml" > build/signoff/sulva_ota.made_by.txt
 	signoff run signoff/sulva_ota.toml
 
 clean:

@@ -13,6 +13,11 @@ xcore vdd 0 tap line sense en_bias rel_bias out_en rel_amp por_n bias_ok en_sett
 set num_threads=1
 ac dec 100 1 1g
 let loop_gain = -v(line) / v(sense)
+
+* loop gain for the datasheet plot, written into the run's folder
+let plot_db = db(loop_gain)
+let plot_deg = cph(loop_gain) * 180 / pi
+wrdata loop_gain.txt plot_db plot_deg
 rusage time
 .endc
 .include loop_measure.inc

@@ -60,6 +60,39 @@ echo "n1_warm_mv = $&n1_warm_mv"
 echo "n2_warm_mv = $&n2_warm_mv"
 let held_n1 = v(xcore.xota.n1)
 let held_n2 = v(xcore.xota.n2)
+
+* warm wake and first kick for the datasheet plots, written into the run's folder
+* The windows are copied onto a plot of their own, because wrdata writes the whole scale of the
+* run with every vector, and the measures below need the run's plot current again.
+let wake_first = length(time) * mean(time lt 27.8u)
+let wake_final = length(time) * mean(time le 30u) - 1
+let kick_first = length(time) * mean(time lt 30.9u)
+let kick_final = length(time) * mean(time le 31.6u) - 1
+let wake_time = time[wake_first, wake_final]
+let wake_line = v(line)[wake_first, wake_final]
+let wake_pd = v(pd)[wake_first, wake_final]
+let wake_ready = v(ready)[wake_first, wake_final]
+let wake_rel = v(rel_amp)[wake_first, wake_final]
+let kick_time = time[kick_first, kick_final]
+let kick_line = v(line)[kick_first, kick_final]
+let kick_kick = v(kick)[kick_first, kick_final]
+set run_plot = $curplot
+setplot new
+let time = {$run_plot}.wake_time
+let line = {$run_plot}.wake_line
+let pd = {$run_plot}.wake_pd
+let ready = {$run_plot}.wake_ready
+let rel_amp = {$run_plot}.wake_rel
+setscale time
+wrdata wake.txt line pd ready rel_amp
+setplot new
+let time = {$run_plot}.kick_time
+let line = {$run_plot}.kick_line
+let kick = {$run_plot}.kick_kick
+setscale time
+wrdata kick.txt line kick
+setplot $run_plot
+
 rusage time
 .endc
 .include event_measure.inc

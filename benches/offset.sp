@@ -9,6 +9,7 @@ set num_threads=1
 op
 let offset_mv = (v(line) - v(tap)) / 1m
 echo "offset_mv = $&offset_mv"
+wrdata offset.txt offset_mv
 rusage time
 .endc
 .end

@@ -1,165 +1,118 @@
 #!/usr/bin/env tclsh
-# Writes sulva_settle.sch and sulva_settle.sym from the device table below.
-# Pins are joined by net labels placed exactly on the symbol pin coordinates.
+# Writes sulva_settle.sch: devices placed by signal flow, sizes and their reasons in the table below
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here draw.tcl]
+namespace import draw::*
 
-# ports, in the fixed order
-set ports {
-    VDD iopin VSS iopin LINE ipin TAP ipin EN ipin ENB ipin VBN ipin SETTLED opin
-}
+# device NAME KIND {X Y ROT FLIP} SIZE {NETS} REASON
+# MOS nets are D G S B, capa P M.
 
-# symbol pin offsets
-array set pin_offset {
-    nmos {D {20 -30} G {-20 0} S {20 30} B {20 0}}
-    pmos {D {20 30} G {-20 0} S {20 -30} B {20 0}}
-    capa {P {0 -30} M {0 30}}
-}
-array set symbol_file {
-    nmos sg13g2_pr/sg13_lv_nmos.sym
-    pmos sg13g2_pr/sg13_lv_pmos.sym
-    capa capa.sym
-}
+# upper comparator, trips at LINE = TAP + 20 mV
+device MUD  pmos {0 -450}      {w=6u l=2u ng=2}    {up_diode up_diode VDD VDD} {TAP drain on the diode, which barely moves, so little kick on TAP}
+device MUO  pmos {300 -450}    {w=6u l=2u ng=2}    {up_out up_diode VDD VDD}   {wide for a low Vsg, the pair keeps 0.1 V at slow_cold}
+device MUT  nmos {0 -250}      {w=16u l=2u ng=8}   {up_diode TAP up_tail VSS}  {wide TAP side, n UT ln 2 is 17 to 28 mV over the corners}
+device MUL  nmos {300 -250}    {w=8u l=2u ng=4}    {up_out LINE up_tail VSS}   {LINE side, 4 fingers against 8, 1.2 mV offset sigma}
+device MUS  nmos {150 -100}    {w=2u l=2u ng=2}    {up_tail VBN up_switch VSS} {2 units of VBN, within 10 uA at fast_hot}
+device MUE  nmos {150 20}      {w=0.3u l=0.13u ng=1} {up_switch EN VSS VSS}    {enable at the rail, narrow for little leakage in power-down}
+device MUP  pmos {420 -350 0 1} {w=0.3u l=0.13u ng=1} {up_out EN VDD VDD}      {stage 1 output to VDD, second stage off}
+device CWUO capa {360 -120}    {value=3f}          {up_out VSS}                {}
 
-# device table: group, then name kind size nets reason
-# MOS nets are D G S B, capa P M. Groups run in signal-flow order.
-set groups {}
-proc group {title devices} {
-    lappend ::groups [list $title $devices]
-}
+# its second stage
+device MUA  pmos {550 -450}    {w=1.5u l=1u ng=1}  {up_high up_out VDD VDD}    {W/L half of MUO for half a unit, trips near the balance of the mirror}
+device MUB  nmos {550 -250}    {w=0.3u l=1.2u ng=1} {up_high VBN up_load VSS}  {half a unit of VBN on little gate, its drain swings rail to rail}
+device MUBE nmos {550 -120}    {w=0.15u l=0.13u ng=1} {up_load EN VSS VSS}     {enable at the rail}
+device MUC  nmos {650 -330 0 1} {w=0.3u l=0.13u ng=1} {up_high ENB VSS VSS}    {second stage output low}
+device CWUH capa {700 -250}    {value=2f}          {up_high VSS}               {}
 
-group "upper comparator, trips at LINE = TAP + 20 mV" {
-    MUL   nmos  {w=8u l=2u ng=4}    {up_out LINE up_tail VSS}   "LINE side, 4 fingers against 8, 1.2 mV offset sigma"
-    MUT   nmos  {w=16u l=2u ng=8}   {up_diode TAP up_tail VSS}  "wide TAP side, n UT ln 2 is 17 to 28 mV over the corners"
-    MUD   pmos  {w=6u l=2u ng=2}    {up_diode up_diode VDD VDD} "TAP drain on the diode, which barely moves, so little kick on TAP"
-    MUO   pmos  {w=6u l=2u ng=2}    {up_out up_diode VDD VDD}   "wide for a low Vsg, the pair keeps 0.1 V at slow_cold"
-    MUS   nmos  {w=2u l=2u ng=2}    {up_tail VBN up_switch VSS} "2 units of VBN, within 10 uA at fast_hot"
-    MUE   nmos  {w=0.3u l=0.13u ng=1} {up_switch EN VSS VSS}    "enable at the rail, narrow for little leakage in power-down"
-}
-group "lower comparator, trips at LINE = TAP - 20 mV" {
-    MLL   nmos  {w=16u l=2u ng=8}   {low_out LINE low_tail VSS}  "wide LINE side, the offset turns round"
-    MLT   nmos  {w=8u l=2u ng=4}    {low_diode TAP low_tail VSS} "TAP side on the diode again"
-    MLD   pmos  {w=6u l=2u ng=2}    {low_diode low_diode VDD VDD} "as MUD"
-    MLO   pmos  {w=6u l=2u ng=2}    {low_out low_diode VDD VDD}  "as MUO"
-    MLS   nmos  {w=2u l=2u ng=2}    {low_tail VBN low_switch VSS} "as MUS"
-    MLE   nmos  {w=0.3u l=0.13u ng=1} {low_switch EN VSS VSS}    "as MUE"
-}
-group "second stages" {
-    MUA   pmos  {w=1.5u l=1u ng=1}  {up_high up_out VDD VDD}     "W/L half of MUO for half a unit, trips near the balance of the mirror"
-    MUB   nmos  {w=0.3u l=1.2u ng=1} {up_high VBN up_load VSS}   "half a unit of VBN on little gate, its drain swings rail to rail"
-    MUBE  nmos  {w=0.15u l=0.13u ng=1} {up_load EN VSS VSS}      "enable at the rail"
-    MLA   pmos  {w=1.5u l=1u ng=1}  {low_above low_out VDD VDD}  "as MUA"
-    MLB   nmos  {w=0.3u l=1.2u ng=1} {low_above VBN low_load VSS} "as MUB"
-    MLBE  nmos  {w=0.15u l=0.13u ng=1} {low_load EN VSS VSS}     "enable at the rail"
-}
-group "flag, SETTLED = not up_high and low_above" {
-    MIP   pmos  {w=0.6u l=0.13u ng=1} {low_below low_above VDD VDD} "inverter"
-    MIN   nmos  {w=0.3u l=0.13u ng=1} {low_below low_above VSS VSS} "inverter"
-    MNP1  pmos  {w=0.6u l=0.13u ng=1} {flag_mid up_high VDD VDD}    "NOR pull-up, series pair"
-    MNP2  pmos  {w=0.6u l=0.13u ng=1} {SETTLED low_below flag_mid VDD} "NOR pull-up, series pair"
-    MNN1  nmos  {w=0.3u l=0.13u ng=1} {SETTLED up_high VSS VSS}     "NOR pull-down"
-    MNN2  nmos  {w=0.3u l=0.13u ng=1} {SETTLED low_below VSS VSS}   "NOR pull-down"
-}
-group "power-down clamps, SETTLED low" {
-    MUP   pmos  {w=0.3u l=0.13u ng=1} {up_out EN VDD VDD}        "stage 1 output to VDD, second stage off"
-    MLP   pmos  {w=0.3u l=0.13u ng=1} {low_out EN VDD VDD}       "as MUP"
-    MUC   nmos  {w=0.3u l=0.13u ng=1} {up_high ENB VSS VSS}      "second stage output low"
-    MLC   nmos  {w=0.3u l=0.13u ng=1} {low_above ENB VSS VSS}    "second stage output low, so SETTLED is low"
-}
-group "wire loads, estimates" {
-    CWUO  capa  {value=3f}          {up_out VSS}    ""
-    CWLO  capa  {value=3f}          {low_out VSS}   ""
-    CWUH  capa  {value=2f}          {up_high VSS}   ""
-    CWLA  capa  {value=2f}          {low_above VSS} ""
-    CWS   capa  {value=5f}          {SETTLED VSS}   "to the sequencer input"
-}
+# lower comparator, trips at LINE = TAP - 20 mV
+device MLD  pmos {900 -450}    {w=6u l=2u ng=2}    {low_diode low_diode VDD VDD} {as MUD}
+device MLO  pmos {1200 -450}   {w=6u l=2u ng=2}    {low_out low_diode VDD VDD}  {as MUO}
+device MLT  nmos {900 -250}    {w=8u l=2u ng=4}    {low_diode TAP low_tail VSS} {TAP side on the diode again}
+device MLL  nmos {1200 -250}   {w=16u l=2u ng=8}   {low_out LINE low_tail VSS}  {wide LINE side, the offset turns round}
+device MLS  nmos {1050 -100}   {w=2u l=2u ng=2}    {low_tail VBN low_switch VSS} {as MUS}
+device MLE  nmos {1050 20}     {w=0.3u l=0.13u ng=1} {low_switch EN VSS VSS}   {as MUE}
+device MLP  pmos {1320 -350 0 1} {w=0.3u l=0.13u ng=1} {low_out EN VDD VDD}    {as MUP}
+device CWLO capa {1260 -120}   {value=3f}          {low_out VSS}               {}
 
-# instance attributes
-proc attributes {name kind size} {
-    foreach item $size { lassign [split $item =] key value; set $key $value }
-    switch $kind {
-        nmos - pmos {
-            return "name=$name l=$l w=$w ng=$ng m=1 model=sg13_lv_$kind spiceprefix=X"
-        }
-        capa {
-            return "name=$name m=1 value=$value footprint=1206 device=\\\"estimated wire load\\\""
-        }
-    }
-}
+# its second stage
+device MLA  pmos {1450 -450}   {w=1.5u l=1u ng=1}  {low_above low_out VDD VDD}  {as MUA}
+device MLB  nmos {1450 -250}   {w=0.3u l=1.2u ng=1} {low_above VBN low_load VSS} {as MUB}
+device MLBE nmos {1450 -120}   {w=0.15u l=0.13u ng=1} {low_load EN VSS VSS}    {enable at the rail}
+device MLC  nmos {1550 -330 0 1} {w=0.3u l=0.13u ng=1} {low_above ENB VSS VSS} {second stage output low, so SETTLED is low}
+device CWLA capa {1600 -250}   {value=2f}          {low_above VSS}             {}
 
-proc label {x y net {flip 0}} {
-    incr ::label_count
-    return "C {lab_pin.sym} $x $y 0 $flip {name=l$::label_count sig_type=std_logic lab=$net}\n"
-}
+# flag, SETTLED = not up_high and low_above
+device MIP  pmos {1800 -350}   {w=0.6u l=0.13u ng=1} {low_below low_above VDD VDD} {inverter}
+device MIN  nmos {1800 -200}   {w=0.3u l=0.13u ng=1} {low_below low_above VSS VSS} {inverter}
+device MNP1 pmos {2000 -450}   {w=0.6u l=0.13u ng=1} {flag_mid up_high VDD VDD}    {NOR pull-up, series pair}
+device MNP2 pmos {2000 -350}   {w=0.6u l=0.13u ng=1} {SETTLED low_below flag_mid VDD} {NOR pull-up, series pair}
+device MNN1 nmos {2000 -200}   {w=0.3u l=0.13u ng=1} {SETTLED up_high VSS VSS}     {NOR pull-down}
+device MNN2 nmos {2150 -200}   {w=0.3u l=0.13u ng=1} {SETTLED low_below VSS VSS}   {NOR pull-down}
+device CWS  capa {2250 -150}   {value=5f}          {SETTLED VSS}               {to the sequencer input}
 
-set label_count 0
-set body ""
-append body "T {Generated by gen_sulva_settle.tcl from its device table. Edit the script, not this file.} -40 -260 0 0 0.4 0.4 {}\n"
-append body "T {Wire loads CW* are estimates. Text under each device gives the reason for its size.} -40 -220 0 0 0.3 0.3 {}\n"
+# ports, in the order of the symbol
+port VDD iopin -400 -560
+port VSS iopin -400 240
+port LINE ipin -400 -160
+port TAP ipin -400 -250
+port EN ipin -400 -470
+port ENB ipin -400 -440
+port VBN ipin -400 -410
+port SETTLED opin 2350 -270
 
-# ports, one column at the left
-set y 0
-foreach {port type} $ports {
-    append body "C {$type.sym} -200 $y 0 0 {name=p_$port lab=$port}\n"
-    append body [label -200 $y $port 1]
-    incr y 40
-}
+# supplies
+rail VDD -560 -400 2300 port.VDD MUD.S MUO.S MUA.S MLD.S MLO.S MLA.S MIP.S MNP1.S
+rail VSS 240 -400 2300 port.VSS MUE.S CWUO.M MUBE.S CWUH.M MLE.S CWLO.M MLBE.S CWLA.M MIN.S MNN1.S MNN2.S CWS.M
 
-# one row of devices per group
-set row 0
-foreach entry $groups {
-    lassign $entry title devices
-    set y0 [expr {$row * 240}]
-    append body "T {$title} 100 [expr {$y0 - 80}] 0 0 0.3 0.3 {}\n"
-    set x0 150
-    foreach {name kind size nets reason} $devices {
-        append body "C {$symbol_file($kind)} $x0 $y0 0 0 {[attributes $name $kind $size]}\n"
-        foreach {pin offset} $pin_offset($kind) net $nets {
-            lassign $offset dx dy
-            set flip [expr {$dx > 0 ? 1 : 0}]
-            if {$kind ni {nmos pmos}} { set flip 1 }
-            append body [label [expr {$x0 + $dx}] [expr {$y0 + $dy}] $net $flip]
-        }
-        if {$reason ne ""} {
-            append body "T {$reason} [expr {$x0 - 60}] [expr {$y0 + 50}] 0 0 0.15 0.15 {}\n"
-        }
-        incr x0 300
-    }
-    incr row
-}
+# upper comparator
+wire MUD.D MUT.D
+wire MUD.G {-20 -380} {20 -380}
+wire MUO.G {280 -380} {20 -380}
+wire MUO.D MUL.D
+wire MUT.S {20 -190} {320 -190} MUL.S
+wire MUS.D {170 -190}
+wire MUS.S MUE.D
+wire port.TAP MUT.G
+wire port.LINE {250 -160} {250 -250} MUL.G
+wire MUP.D {320 -320}
+wire {320 -300} {500 -300} {500 -450} MUA.G
+wire CWUO.P {360 -300}
+wire MUA.D MUB.D
+wire MUB.S MUBE.D
+wire MUC.D {570 -360}
+wire CWUH.P {700 -400} {570 -400}
 
-set header "v {xschem version=3.4.8RC file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-set out [open [file join $here sulva_settle.sch] w]
-puts -nonewline $out $header$body
-close $out
+# lower comparator
+wire MLD.D MLT.D
+wire MLD.G {880 -380} {920 -380}
+wire MLO.G {1180 -380} {920 -380}
+wire MLO.D MLL.D
+wire MLT.S {920 -190} {1220 -190} MLL.S
+wire MLS.D {1070 -190}
+wire MLS.S MLE.D
+wire MLP.D {1220 -320}
+wire {1220 -300} {1400 -300} {1400 -450} MLA.G
+wire CWLO.P {1260 -300}
+wire MLA.D MLB.D
+wire MLB.S MLBE.D
+wire MLC.D {1470 -360}
+wire CWLA.P {1600 -400} {1470 -400}
 
-# symbol: inputs left, supplies and output right
-set sym "v {xschem version=3.4.8RC file_version=1.2}\nG {}\n"
-append sym "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
-set left_count 0
-foreach {port type} $ports {
-    if {$port ni {VDD VSS SETTLED}} { incr left_count }
-}
-set height [expr {20 * $left_count}]
-append sym "L 4 -100 -20 100 -20 {}\nL 4 -100 $height 100 $height {}\n"
-append sym "L 4 -100 -20 -100 $height {}\nL 4 100 -20 100 $height {}\n"
-append sym "T {@symname} -40 [expr {$height + 5}] 0 0 0.3 0.3 {}\nT {@name} -40 -40 0 0 0.3 0.3 {}\n"
-# pins in port order, so the subcircuit line keeps it
-set y_left 0
-set y_right 0
-set number 0
-foreach {port type} $ports {
-    set dir [dict get {ipin in opin out iopin inout} $type]
-    incr number
-    if {$port in {VDD VSS SETTLED}} {
-        set x 120; set y $y_right; incr y_right 20
-        append sym "L 7 100 $y 120 $y {}\nT {$port} 95 [expr {$y - 5}] 0 1 0.2 0.2 {}\n"
-    } else {
-        set x -120; set y $y_left; incr y_left 20
-        append sym "L 7 -120 $y -100 $y {}\nT {$port} -95 [expr {$y - 5}] 0 0 0.2 0.2 {}\n"
-    }
-    append sym "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=$dir sim_pinnumber=$number}\n"
-}
-set out [open [file join $here sulva_settle.sym] w]
-puts -nonewline $out $sym
-close $out
+# flag
+wire {1470 -310} {1780 -310}
+wire MIP.G MIN.G
+wire MIP.D MIN.D
+wire {1820 -280} {1940 -280} {1940 -350} MNP2.G
+wire MNP1.D MNP2.S
+wire MNP2.D MNN1.D
+wire {2020 -270} {2170 -270} MNN2.D
+wire {2170 -270} port.SETTLED
+wire CWS.P {2250 -270}
+
+note -400 -720 {Generated by xschem/gen_sulva_settle.tcl, edit the script and rerun it. The upper and lower comparators on the left, the flag logic on the right. Capacitors CW* are estimated wire loads.} 0.3
+note -40 -620 {upper comparator, trips at LINE = TAP + 20 mV}
+note 860 -620 {lower comparator, trips at LINE = TAP - 20 mV}
+note 1780 -620 {flag, SETTLED = not up_high and low_above}
+
+write [file join $here sulva_settle.sch] "sulva_settle: LINE within +-20 mV of TAP"

@@ -73,27 +73,31 @@ Two commands set up a fresh machine and run the work. The main job runs the macr
 
     make sim
 
-The tests are the own measurement tests, the own layout-rule measure, the sequencer's Icarus tests and the whole sign-off. CI (.ci/run) installs the distribution packages that it uses (make, Tcl, patch, Python) and calls this same command:
+The tests are the own measurement tests, the own layout-rule measure, the sequencer's Icarus tests and the whole sign-off. CI (.ci/run) installs the distribution packages that it uses (make, Tcl, patch, Python, librsvg2-bin for rsvg-convert), puts matplotlib from PyPI into a virtual environment under build/venv (`make venv`), and calls this same command:
 
     make check
+
+After a sign-off run, the datasheet doc/datasheet.md and its plots are written from that run's folders (build/signoff/sulva and build/signoff/sulva_ota by default, or others given as RUN, DRAWN and WAVES). The command fails if a section of the run is missing:
+
+    make datasheet
 
 The project needs the tools of the chip machine on its PATH, which no package provides: ngspice 45 with XSPICE and d_cosim, xschem, Yosys, Icarus Verilog, Magic, KLayout, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under PDK_ROOT and a Python with the klayout module in PYTHON_EXE. CI stops with a message that names any of them that is missing. The clone must sit beside the folder shared/ of the project (../shared), whose locked files `signoff` compares with the copies in signoff/.
 
 `signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off: `.ci/run` on a clean clone of this version ends SIGNOFF OPEN for sulva, with every failed item on the pending list, and SIGNOFF PASS for the drawn core sulva_ota. The last such run took about 27 minutes on 8 cores, most of it in the standby bench (about 25 CPU minutes a corner), and ended with 28 of the 36 items of the spec check passed.
 
-Other targets: `make corners` runs every bench at the three corners, `make crossings` the crossing points and the passives against the transistors (crossings/passives.toml), and `make mc` the mismatch runs (offset at typical over 30 samples, macro and loop at slow_cold over 10), each writing its log under runs/. `make layout lvs pex rules` draws the core, checks it and runs the own LU.b and wide-metal measure. `make test` runs the own tests alone.
+Other targets: `make corners` runs every bench at the three corners, `make crossings` the crossing points and the passives against the transistors (crossings/passives.toml), and `make mc` the mismatch runs (offset at typical over 30 samples, macro and loop at slow_cold over 10), each writing its log under runs/. `make layout lvs pex rules` draws the core, checks it and runs the own LU.b and wide-metal measure. `make schematics` writes the pictures of the three leaf schematics into doc/. `make test` runs the own tests alone.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics sulva_ota, sulva_bias and sulva_settle with their symbols, and the scripts that write them |
+| xschem/ | leaf schematics sulva_ota, sulva_bias and sulva_settle with their symbols, and the scripts that draw them by signal flow |
 | layout/ | the Magic script that draws sulva_ota, the kit passives through KLayout, the own rule measure |
 | spice/ | hand-written levels above: sulva_core (leaves and control-line drivers) and sulva (core and sequencer gates) |
 | rtl/, syn/ | the sequencer in SystemVerilog, its Yosys script and the gate-to-SPICE script |
 | benches/ | ngspice decks, one per analysis, and the shared measure and fixture includes |
 | tests/ | known-answer tests of the own measures (inputs in tests/cases), the sequencer's Icarus test and the planted faults (tests/faults) |
-| tools/ | the per-sample collector of the mismatch runs |
+| tools/ | the per-sample collector of the mismatch runs, and the datasheet generator with its plots |
 | crossings/ | the configuration of the passives-against-transistors runs, outside CI |
 | runs/ | logs of the recorded runs |
 | signoff/ | the sign-off configurations (sulva.toml, sulva_ota.toml for the drawn core), the locked limits and the pending list |
