@@ -208,7 +208,11 @@ lassign [made_by $drawn] drawn_commit drawn_command
 lassign [made_by $waves] waves_commit waves_command
 set benches [benches_of {signoff/sulva.limits.toml signoff/sulva.toml}]
 set drawn_benches [benches_of {signoff/sulva_ota.toml}]
+set run_report [json::json2dict [slurp $run/report.json]]
 set drawn_report [json::json2dict [slurp $drawn/report.json]]
+foreach report [list $run_report $drawn_report] {
+    if {![dict exists $report verdict]} { fail "a report names no verdict" }
+}
 foreach picture {sulva_ota_layout sulva_ota_schematic sulva_bias_schematic sulva_settle_schematic} {
     need doc/$picture.png
 }
@@ -279,7 +283,8 @@ append md "Each figure is labelled by where it comes from: extraction means the 
 append md "its extracted layout (capacitance only) with every other block from its schematic, schematic means "
 append md "every block from its schematic, and model the real-number model. Margins are taken over every point "
 append md "of the row against its limit, in the row's unit. Stretch rows gate nothing. Rows marked pending "
-append md "stand in the project's pending list with their reasons. The run column refers to the table under Runs.\n\n"
+append md "stand in the project's pending list with their reasons. The run column refers to the table under Runs. "
+append md "Run R1 ended with the verdict SIGNOFF [dict get $run_report verdict], and run R2 with SIGNOFF [dict get $drawn_report verdict].\n\n"
 append md [results_table $run $benches R1 macro]
 append md "\n### Drawn amplifier core\n\n"
 append md "The drawn core is judged on its own (run R2). DRC: [check_text $drawn_report drc]. "

@@ -1,19 +1,13 @@
 # Drawing procedures shared by the gen_sulva_*.tcl schematic scripts
-#
-# A script places each device by hand, by signal flow, and draws the wires that show the
-# topology as paths through device pins. Every pin that no wire or port reaches gets a net
-# label, and every wired net gets one label with its name, so the netlist keeps the device
-# table's net names. Before the file is written the drawing is traced back into nets, and any
-# pin whose drawn net differs from the device table stops the script.
 
 namespace eval draw {
-    namespace export device port note wire rail write
+    namespace export device port note wire rail order write
     variable devices {}
     variable pins
     variable wires {}
     variable ports {}
     variable texts {}
-    variable rails {}
+    variable order {}
 }
 
 # pin offsets of the unrotated symbols
@@ -136,8 +130,6 @@ proc draw::wire {args} {
 # rail NET Y X0 X1 PIN...: a supply line with a drop to each pin
 proc draw::rail {net y x0 x1 args} {
     variable wires
-    variable rails
-    lappend rails [list $net $y $x0 $x1]
     lappend wires [list [list $x0 $y] [list $x1 $y]]
     foreach pin $args {
         lassign [point $pin] x
@@ -146,6 +138,9 @@ proc draw::rail {net y x0 x1 args} {
 }
 
 # tracing: union of every wire segment, pin and port that touch
+# The script stops where a drawn net disagrees with the device table. Every pin that no wire
+# reaches gets a label, and each wired net one label with its name, so the netlist keeps the
+# table's net names, which the layout's LVS and the benches use.
 proc draw::on_segment {point a b} {
     lassign $point x y
     lassign $a xa ya
@@ -205,7 +200,6 @@ proc draw::trace {} {
 
     # every group carries exactly one net of the device table
     array set group_nets {}
-    array set wired {}
     foreach pin $names {
         set root [find $pin]
         set net [lindex $pins($pin) 2]
@@ -213,7 +207,6 @@ proc draw::trace {} {
             lappend group_nets($root) $net
         }
     }
-    foreach s $segments { set wired([find [lindex $s 0]]) 1 }
     set faults {}
     foreach root [array names group_nets] {
         if {[llength $group_nets($root)] > 1} {
@@ -237,9 +230,15 @@ proc draw::trace {} {
     return $labels
 }
 
+# order NAME...: the order in which the devices are written, and so netlisted
+proc draw::order {args} {
+    variable order $args
+}
+
 # write FILE TITLE: the schematic, after tracing it
 proc draw::write {file title} {
     variable devices
+    variable order
     variable pins
     variable ports
     variable texts
@@ -253,8 +252,15 @@ proc draw::write {file title} {
         append out "T {$string} $x $y 0 0 $size $size {}\n"
     }
 
-    # devices, each with its reason to the right of its parameters
-    foreach entry $devices {
+    # devices in netlist order, each with its reason to the right of its parameters
+    set sorted {}
+    foreach name $order {
+        set index [lsearch -index 0 $devices $name]
+        if {$index < 0} { error "no device $name to order" }
+        lappend sorted [lindex $devices $index]
+    }
+    if {[llength $sorted] != [llength $devices]} { error "the order names [llength $sorted] of [llength $devices] devices" }
+    foreach entry $sorted {
         lassign $entry name kind x y rot flip size reason
         append out "C {$draw::symbol($kind)} $x $y $rot $flip {[attributes $name $kind $size]}\n"
         if {$reason ne ""} {
@@ -266,8 +272,7 @@ proc draw::write {file title} {
 
     foreach entry $ports {
         lassign $entry name type x y
-        set flip [expr {$type eq "opin" ? 0 : 0}]
-        append out "C {$type.sym} $x $y 0 $flip {name=p_$name lab=$name}\n"
+        append out "C {$type.sym} $x $y 0 0 {name=p_$name lab=$name}\n"
     }
 
     # wires, then the labels

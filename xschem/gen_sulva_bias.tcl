@@ -178,4 +178,14 @@ note 1460 -620 {line holds}
 note -40 320 {current sense, BIAS_OK}
 note 960 320 {power-on reset}
 
+# netlist order, kept from the earlier netlist because mismatch samples are drawn in
+# device order, so another order moves every offset sample
+order mn_core1 mn_core2 r_core mp_core1 mp_core2 mp_off mn_off mn_core_on mn_vbp_on mp_start1 \
+    mp_start2 mp_sense mn_sense r_sense mn_sense_off mp_sense_inv1 mn_sense_inv1 mp_sense_inv2 \
+    mn_sense_inv2 mp_vbn mn_vbn_casc mn_vbn mp_vbnc mn_vbnc r_vbnc mp_vbp mn_vbp_casc mn_vbp \
+    mn_hold_vbn1 mn_hold_vbn2 mp_hold_vbn_tie mn_hold_vbnc1 mn_hold_vbnc2 mp_hold_vbnc_tie \
+    mn_hold_vbp c_hold_vbn c_hold_vbnc c_hold_vbp c_wire_vbn c_wire_vbnc c_wire_vbp \
+    c_wire_vbn_core c_wire_vbnc_core c_wire_vbp_core mp_por_head mp_por_diode mn_por_load1 \
+    mn_por_load2 c_por c_por_b mp_por_keep mp_por_inv1 mn_por_inv1 mp_por_inv2 mn_por_inv2
+
 write [file join $here sulva_bias.sch] "sulva_bias: beta-multiplier bias with start-up, held lines and power-on reset"

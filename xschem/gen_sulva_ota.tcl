@@ -204,4 +204,10 @@ note 1720 -620 {stage 3, class AB}
 note 100 300 {compensation, returned to the mid nodes fbl and fbr}
 note 1000 300 {current enable and cascode gating}
 
+# netlist order, kept from the earlier netlist because mismatch samples are drawn in
+# device order, so another order moves every offset sample
+order MT1 MT1C M1T M1B M2T M2B M3T M3B M4T M4B MR MRC MRT MRB MRS MRSP CNR MRQ MRQP MT2 M5 M6 M7 \
+    M8 MS78 M10T M10B M11 MSP MSN CC1 RC1 CC2 RC2 MH1 MH1D MH2 MH2D MH2T MH2X MCN2 MCN1 MHL MHLD \
+    MHR MTA MTAP MTB MTBP MEP1 MEP2 MEN1 MEN2 MIP MIN MJP MJN MKP MKN MGN1 MGN2 MGNT MGNO
+
 write [file join $here sulva_ota.sch] "sulva_ota: three-stage class-AB op-amp with reverse-nested indirect compensation"

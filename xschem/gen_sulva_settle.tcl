@@ -115,4 +115,9 @@ note -40 -620 {upper comparator, trips at LINE = TAP + 20 mV}
 note 860 -620 {lower comparator, trips at LINE = TAP - 20 mV}
 note 1780 -620 {flag, SETTLED = not up_high and low_above}
 
+# netlist order, kept from the earlier netlist because mismatch samples are drawn in
+# device order, so another order moves every offset sample
+order MUL MUT MUD MUO MUS MUE MLL MLT MLD MLO MLS MLE MUA MUB MUBE MLA MLB MLBE MIP MIN MNP1 \
+    MNP2 MNN1 MNN2 MUP MLP MUC MLC CWUO CWLO CWUH CWLA CWS
+
 write [file join $here sulva_settle.sch] "sulva_settle: LINE within +-20 mV of TAP"
