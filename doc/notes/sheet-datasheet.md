@@ -10,6 +10,6 @@ The datasheet committed with the generator was made from three runs, and its Run
 |---|---|---|
 | R1 | table and values of the macro | the clean-clone CI run of commit 44d233c, `signoff run signoff/sulva.toml` |
 | R2 | drawn core | the same CI run, `signoff run signoff/sulva_ota.toml` |
-| R3 | waveforms, loop gain, offset samples | `signoff sim signoff/sulva.toml macro --corner typical`, `loop --corner typical,slow_cold,fast_hot` and `offset --corner typical --samples 30`, run on this branch with the benches as committed |
+| R3 | waveforms, loop gain, offset samples | `signoff sim signoff/sulva.toml macro --corner typical`, then `loop --corner typical,slow_cold,fast_hot` and `offset --corner typical --samples 30`, on commit dbdd7fe of this branch |
 
-The R3 runs printed the same figures as the CI run of 44d233c wherever both have them (wake 0.392 us, kick 187 ns, READY margin 801 ns, excursion 2.51 mV and n1 at out_en 1.06 mV at typical, gain 96.23 dB and phase margin 72.47 degrees at typical, offset sigma 1.677 mV over 30 samples), so the added data writes change no figure. The macro run at typical took 304 s of analysis time, against 311 s in the CI run. The datasheet is meant to be written again from the next full clean-clone CI run with `make datasheet`.
+Every figure that R3 and the CI run both have is equal in values.csv: the macro rows at typical (wake 0.392 us, kick 187 ns, READY margin 801 ns, excursion 2.51 mV, n1 at out_en 1.06 mV), the loop rows at the three corners and at the crossings ff, 1.08 V and ss, 85 C, and the offset sigma of 1.677 mV over 30 samples. So the added data writes change no figure. The macro run at typical took 304 s of analysis time, against 311 s in the CI run. The datasheet is meant to be written again from the next full clean-clone CI run with `make datasheet`.
