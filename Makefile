@@ -15,7 +15,7 @@ LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xsche
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 DRAWN := build/layout/sulva_ota.gds build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 
-.PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture
+.PHONY: all build sim corners crossings mc model test check signoff clean layout lvs pex rules picture
 all: build
 
 build: $(LEAVES) $(SEQ) $(DRAWN)
@@ -121,9 +121,16 @@ mc: build
 	    macro.ready_margin_cold_ns macro.excursion_warm_mv macro.kick_ns loop.dc_gain_db loop.phase_margin_deg || status=1; \
 	  exit $$status; } 2>&1 | tee runs/mc.log
 
-# own tests: measures, the own layout rules and the sequencer
+# real-number model: fit and agreement at the three corners, with the 1 ms sleep, recorded
+model: build
+	mkdir -p runs
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/model 2>&1 | tee runs/model.log
+
+# own tests: measures, the own layout rules, the model fit and the sequencer
 test: build rules
 	tclsh tests/run_measure.tcl
+	tclsh tests/run_model.tcl
+	tclsh tests/model/run.tcl
 	tclsh tests/run_samples.tcl
 	tclsh tests/run_headroom.tcl
 	tclsh tests/run_settle.tcl
