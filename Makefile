@@ -124,7 +124,7 @@ mc: build
 # real-number model: fit and agreement at the three corners, with the 1 ms sleep, recorded
 model: build
 	mkdir -p runs
-	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/model 2>&1 | tee runs/model.log
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 2 --out build/model 2>&1 | tee runs/model.log
 
 # own tests: measures, the own layout rules, the model fit and the sequencer
 test: build rules

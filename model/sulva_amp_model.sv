@@ -33,6 +33,7 @@ module sulva_amp_model #(
 
     real t_last = 0.0;
     real t_release = -1.0e12;
+    logic driving = 1'b0;
 
     initial line = 0.0;
 
@@ -78,7 +79,7 @@ module sulva_amp_model #(
         now = $realtime;
         span = now - t_last;
         if (span > 0.0) begin
-            if (out_en && rel_amp && biased)
+            if (driving)
                 line = follow(line, target(t_last + 0.5 * span), span);
             else
                 line = line + LEAK_V_PER_NS * span;
@@ -112,6 +113,10 @@ module sulva_amp_model #(
         t_release = $realtime;
     end
 
-    always @(negedge rel_amp or biased) advance();
+    // The span up to any change of mode is taken in the old mode.
+    always @(out_en or rel_amp or biased) begin
+        advance();
+        driving = out_en && rel_amp && biased;
+    end
 
 endmodule

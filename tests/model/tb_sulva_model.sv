@@ -1,13 +1,21 @@
 `timescale 1ns/1ps
 
 // Self-checking testbench of the SULVA model with its RTL sequencer
-module tb_sulva_model;
+module tb_sulva_model #(
+    // defaults: the model bench's fit at typical
+    parameter real VDD_V = 1.2,
+    parameter real DC_GAIN_DB = 96.23,
+    parameter real FU_MHZ = 2.698,
+    parameter real SLEW_UP_V_PER_US = 0.661,
+    parameter real SLEW_DOWN_V_PER_US = 0.586,
+    parameter real OFFSET_MV = 0.081,
+    parameter real LEAK_NA = 0.468,
+    parameter real HELD_STEP_MV = -9.90,
+    parameter real HELD_NS = 35.0
+);
 
-    localparam real VDD_V = 1.2;
     localparam real TAP_V = 0.75;
     localparam real PERIOD = 20.0;
-    localparam real DC_GAIN_DB = 96.23;
-    localparam real OFFSET_MV = 0.081;
     // Least cycles of each step before the next one, from the architecture's sequencer table
     localparam int BIAS_CYCLES = 4;
     localparam int LINES_CYCLES = 4;
@@ -24,8 +32,14 @@ module tb_sulva_model;
     logic ready, en_bias, rel_bias, out_en, en_settle, rel_amp, por_n, bias_ok, settled;
 
     sulva_model #(
-        .DC_GAIN_DB(DC_GAIN_DB),
-        .OFFSET_MV (OFFSET_MV)
+        .DC_GAIN_DB        (DC_GAIN_DB),
+        .FU_MHZ            (FU_MHZ),
+        .SLEW_UP_V_PER_US  (SLEW_UP_V_PER_US),
+        .SLEW_DOWN_V_PER_US(SLEW_DOWN_V_PER_US),
+        .OFFSET_MV         (OFFSET_MV),
+        .LEAK_NA           (LEAK_NA),
+        .HELD_STEP_MV      (HELD_STEP_MV),
+        .HELD_NS           (HELD_NS)
     ) dut (
         .vdd       (vdd),
         .tap       (tap),
