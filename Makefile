@@ -122,9 +122,15 @@ mc: build
 	  exit $$status; } 2>&1 | tee runs/mc.log
 
 # real-number model: fit and agreement at the three corners, with the 1 ms sleep, recorded
+# signoff prints the first figures of each corner, so every corner's whole list follows.
 model: build
 	mkdir -p runs
-	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 2 --out build/model 2>&1 | tee runs/model.log
+	{ status=0; \
+	  signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 2 --out build/model || status=1; \
+	  for corner in $$(echo $(CORNERS) | tr , " "); do \
+	    echo "== $$corner"; cat build/model/spec/model/$$corner/command.log || status=1; \
+	  done; \
+	  exit $$status; } 2>&1 | tee runs/model.log
 
 # own tests: measures, the own layout rules, the model fit and the sequencer
 test: build rules

@@ -87,6 +87,9 @@ expect_error model_wake_one_fall {
 expect_error model_wake_no_por {
     model_fit::read_trace $cases/model_wake_no_por.txt {v(line) v(pd) v(por_n)}
 }
+expect_error model_wake_garbled {
+    model_fit::read_trace $cases/model_wake_garbled.txt {v(line) v(pd)}
+}
 expect_error model_trace_missing {
     model_fit::read_trace $cases/model_no_such_trace.txt {v(line)}
 }

@@ -134,3 +134,12 @@ foreach row $rows {
 }
 write_case model_wake_one_fall.txt $header $early
 write_case model_wake_no_por.txt [string map {" v(por_n)" ""} $header] $missing
+
+# a row cut short, as from a disk that filled up, which must fail
+set channel [open [file join $folder model_wake_garbled.txt] w]
+puts $channel " $header"
+foreach row [lrange $early 0 150] {
+    puts $channel [join $row " "]
+}
+puts $channel "1.51e-06 0.7505 1.2 0.0 0.0 0.0"
+close $channel
