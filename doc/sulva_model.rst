@@ -146,7 +146,7 @@ por_v                              0.83     1.04      0.66
 bias_ok_ns (warm / cold)           74/74    95/94     62/62
 window (mV)                        +26/-26  +21/-22   +33/-32
 settle entry / leave delay (ns)    34/51    43/55     30/50
-CPU time of the bench (s)          275      289       265
+CPU time of the bench (s)          272      284       269
 ================================== ======== ========= ========
 
 The limit is 15 % at every corner (the specification's model agreement row). fast_hot agrees least.
@@ -167,8 +167,8 @@ least 0 at fast_hot, where the line leaks most.
 Figure (model, 1 ms of PD)      typical slow_cold fast_hot
 =============================== ======= ========= ========
 long_sleep_droop_mv             5.5     3.4       436.5
-long_sleep_wake_us              0.314   0.333     0.877
-long_sleep_ready_margin_ns      917     938       874
+long_sleep_wake_us              0.315   0.333     0.877
+long_sleep_ready_margin_ns      916     938       874
 =============================== ======= ========= ========
 
 At fast_hot the line drifts up by 0.44 V in 1 ms, out of the detector window, and the wake slews

@@ -16,7 +16,7 @@ module tb_sulva_model #(
 
     localparam real TAP_V = 0.75;
     localparam real PERIOD = 20.0;
-    // Least cycles of each step before the next one, from the architecture's sequencer table
+    // least cycles of each step before the next one
     localparam int BIAS_CYCLES = 4;
     localparam int LINES_CYCLES = 4;
     localparam int LEG_CYCLES = 1;
