@@ -15,7 +15,7 @@ LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xsche
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 DRAWN := build/layout/sulva_ota.gds build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 
-.PHONY: all build sim corners crossings mc long_sleep test check signoff clean layout lvs pex rules picture schematics venv datasheet
+.PHONY: all build sim corners crossings mc long_sleep model test check signoff clean layout lvs pex rules picture schematics venv datasheet
 all: build
 
 build: $(LEAVES) $(SEQ) $(DRAWN)
@@ -165,9 +165,22 @@ long_sleep: build
 	mkdir -p runs
 	signoff sim crossings/long_sleep.toml long_sleep --corner fast_hot --out build/long_sleep 2>&1 | tee runs/long_sleep.log
 
-# own tests: measures, the own layout rules and the sequencer
+# real-number model: fit and agreement at the three corners, with the 1 ms sleep, recorded
+# signoff prints the first figures of each corner, so every corner's whole list follows.
+model: build
+	mkdir -p runs
+	{ status=0; \
+	  signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 2 --out build/model || status=1; \
+	  for corner in $$(echo $(CORNERS) | tr , " "); do \
+	    echo "== $$corner"; cat build/model/spec/model/$$corner/command.log || status=1; \
+	  done; \
+	  exit $$status; } 2>&1 | tee runs/model.log
+
+# own tests: measures, the own layout rules, the model fit and the sequencer
 test: build rules
 	tclsh tests/run_measure.tcl
+	tclsh tests/run_model.tcl
+	tclsh tests/model/run.tcl
 	tclsh tests/run_samples.tcl
 	tclsh tests/run_headroom.tcl
 	tclsh tests/run_settle.tcl
