@@ -81,16 +81,18 @@ settle                    window_high_mv, window_low_mv, the entry and leave del
                           edges), settle_on_ns
 slew                      the awake core as a follower into 100 pF, 200 mV tap steps down and up:
                           slew rate of each direction
-wake                      the macro bench's sequence without kicks (VDD ramp with PD high, cold wake,
-                          20 us of power-down, warm wake, to 29.5 us) with the RTL in d_cosim
+wake                      VDD ramp with PD high, cold wake, 10 us of power-down and the fitted warm
+                          wake, then 20 us of power-down and the compared warm wake (as in the macro
+                          bench), to 42.5 us, with the RTL in d_cosim
 ========================= ================================================================================
 
-The fit itself is ``tools/model_fit.tcl``. From the wake run's trace it reads:
+The fit itself is ``tools/model_fit.tcl``. From the wake run's trace it reads, on the fitted wake
+(the second PD fall, up to 10 ns before the next PD rise):
 
 * por_v, the supply where por_n passes half of the final supply;
 * bias_ok_ns and bias_ok_cold_ns, from en_bias to bias_ok on the warm and the cold wake;
-* wake_delay_ns, from the warm PD fall to rel_amp, which the model must reproduce through the RTL;
-* offset_mv, final LINE (mean of the last 200 ns) less tap A / (1 + A);
+* wake_delay_ns, from the PD fall to rel_amp, which the model must reproduce through the RTL;
+* offset_mv, final LINE (mean of the last 200 ns of the fitted wake) less tap A / (1 + A);
 * leak_na, from the slope of LINE over the second half of the power-down, times 100 pF;
 * entry_step_mv, the rest of the change from PD rise to the middle of the power-down;
 * settle_kick_mv and leg_step_mv, the change of LINE from en_settle to out_en (less leakage) and from
@@ -102,18 +104,18 @@ The fit itself is ``tools/model_fit.tcl``. From the wake run's trace it reads:
 The slew rate is the mean rate between 20% and 80% of each step. That is the rate which sets when a
 large recovery ends, and it reads two to three times lower than the peak rate over a few ns.
 
-The held-state pair is fitted to the same warm wake that the model is then compared with, so the
-agreement shows that the shape is captured rather than predicting it from the block runs alone.
-The rest (fu, slew, leakage, steps, delays and the sequencer) is independent of the wake time. At
-typical, the model without the held term gives a warm wake of 0.341 us against 0.392 us, and
-without any of the switching steps 0.271 us, which is rel_amp itself (hand runs of the model
-with those parameters set to zero).
+No parameter is taken from the wake that the model is compared with. The fitted wake follows 10 us
+of power-down and the compared one 20 us, so the steps, the leakage and the held-state pair are
+carried over from another wake, and the agreement shows how well they predict it. At typical the
+model without the held term gives a warm wake of 0.341 us against 0.392 us, and without any of the
+switching steps 0.271 us, which is rel_amp itself (hand runs of the model with those parameters set
+to zero, from an earlier fit).
 
 The model's own wakes use the same timeline in Icarus (``benches/model_wake.sv``). Its trace is
 played back into ngspice through a filesource and measured by the macro bench's wake measures
 (``benches/wake_measure.inc``), so the model and the transistors are measured alike: PD fall to the
 later of rel_amp and LINE's last entry into final +- 1 mV. wake_error_pct is
-100 |model - transistor| / transistor on the warm wake. The command fails if a simulation fails, a
+100 |model - transistor| / transistor on the compared warm wake. The command fails if a simulation fails, a
 measure reports an error, or a figure or trace column is missing, and prints nothing from such a run.
 
 Agreement
@@ -127,34 +129,33 @@ the other blocks, and the model figures are from Icarus with that corner's fit.
 Figure                             typical  slow_cold fast_hot
 ================================== ======== ========= ========
 warm wake, transistors (us)        0.392    0.430     0.413
-warm wake, model (us)              0.390    0.424     0.450
-wake_error_pct (%)                 0.51     1.40      8.96
+warm wake, model (us)              0.384    0.418     0.409
+wake_error_pct (%)                 2.04     2.79      0.97
 PD fall to rel_amp, transistors    270.9    290.9     270.9
 PD fall to rel_amp, model (ns)     270      290       270
-READY margin, model (ns)           841      847       781
+READY margin, model (ns)           847      853       822
 dc_gain_db                         96.2     100.5     90.0
 fu_mhz                             2.70     2.12      3.44
 slew up / down (V/us)              0.66/0.59 0.47/0.38 1.06/0.91
-leak_na                            0.47     0.28      43.6
-droop over 20 us (mV)              0.87     0.73      9.45
-entry_step_mv                      0.78     0.67      0.74
-settle_kick_mv                     -0.56    -0.51     -0.49
-leg_step_mv                        2.99     3.49      2.39
-held_step_mv / held_ns             -9.9/35  -10.4/41  -16.3/45
-held_rms_mv                        0.39     0.69      0.71
+leak_na                            0.71     0.57      43.7
+droop over the fitted 10 us (mV)   0.83     0.70      5.09
+droop over 20 us, model (mV)       0.90     0.76      9.46
+entry_step_mv                      0.75     0.64      0.72
+settle_kick_mv                     -0.55    -0.48     -0.48
+leg_step_mv                        3.35     3.53      3.19
+held_step_mv / held_ns             -9.2/37  -10.3/41  -12.1/43
+held_rms_mv                        0.39     0.69      0.47
 por_v                              0.83     1.04      0.66
 bias_ok_ns (warm / cold)           74/74    95/94     62/62
 window (mV)                        +26/-26  +21/-22   +33/-32
 settle entry / leave delay (ns)    34/51    43/55     30/50
-CPU time of the bench (s)          272      284       269
+CPU time of the bench (s)          360      379       345
 ================================== ======== ========= ========
 
-The limit is 15 % at every corner (the specification's model agreement row). fast_hot agrees least.
-There the loop recovers from the held state as a second-order system with 64 degrees of phase
-margin. LINE starts down about 10 ns after rel_amp, dips 4 mV below final about 80 ns after it and is
-back within 1 mV 60 ns later. The model's single pole starts at once, dips less deep and returns more
-slowly, so it enters the 1 mV band 37 ns later. Without the held term the model reads 0.383 us at
-fast_hot (7.3 %), closer there but 13 % off at typical (note on the held state).
+The limit is 15 % at every corner (the specification's model agreement row). When the held-state
+pair was fitted to the compared wake itself, the errors read 0.51, 1.40 and 8.96 %; fast_hot was
+then worst, because its loop comes back from the held state faster than one pole can, and the pair
+fitted to one wake overshot there (note on the held state).
 
 Long sleep
 ----------
@@ -166,15 +167,21 @@ least 0 at fast_hot, where the line leaks most.
 =============================== ======= ========= ========
 Figure (model, 1 ms of PD)      typical slow_cold fast_hot
 =============================== ======= ========= ========
-long_sleep_droop_mv             5.5     3.4       436.5
-long_sleep_wake_us              0.315   0.333     0.877
-long_sleep_ready_margin_ns      916     938       874
+long_sleep_droop_mv             7.9     6.3       437.7
+long_sleep_wake_us              0.337   0.363     0.880
+long_sleep_ready_margin_ns      894     908       871
 =============================== ======= ========= ========
 
 At fast_hot the line drifts up by 0.44 V in 1 ms, out of the detector window, and the wake slews
 back, so READY waits for the detector's run. The leakage is taken as constant, as measured over the
-last 10 us of the 20 us power-down near 0.75 V. How the real leakage changes as LINE moves that far
-has not been simulated on transistors.
+last 5 us of the fitted 10 us power-down near 0.75 V.
+
+The same wake was run once on transistors at fast_hot with ``make long_sleep`` (extracted core, the
+RTL in d_cosim, the clock held low from 10 us to 2 us before the wake, recorded in
+``runs/long_sleep.log``). LINE drifted up by 372.6 mV, the wake took 0.613 us and READY rose 898 ns
+after LINE was valid. The model's constant leakage overstates the drift by 17 %, because the real
+leakage falls as LINE rises towards VDD, and its slew-limited return is slower than the transistors'
+(0.880 against 0.613 us). READY is truthful in both.
 
 Tests of the fit
 ----------------
@@ -184,7 +191,8 @@ Tests of the fit
 (1.0 V/us down, 0.5 V/us up), so a swapped direction or a factor of 2 fails. The wake case has every
 event at a known time and size, a negative leakage of 10 nA and a recovery built from the model's own
 equation (fu 2 MHz, D = -8 mV, tau_held = 40 ns), so a swapped sign or a factor of 2 in any
-parameter fails. A slew trace where LINE does not move, a wake trace with one PD fall, a trace without
+parameter fails. The same trace with a later wake after a PD rise, whose LINE is 150 mV off, must
+give the same figures. A slew trace where LINE does not move, a wake trace with one PD fall, a trace without
 por_n, a missing trace, a log without a figure and a figure that reads nan must all fail.
 
 Testbench

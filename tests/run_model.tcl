@@ -81,6 +81,24 @@ if {[catch {
 }
 report model_wake_known $problems
 
+# a third wake after a PD rise is not part of the fit
+if {[catch {
+    set trace [model_fit::read_trace $cases/model_wake_third.txt {v(line) v(pd) v(por_n) v(vdd)}]
+    set result [model_fit::wake $trace 1.2 2.0 100.0 0.75 100.0]
+    set problems [expect $result {
+        bias_ok_ns 80 1
+        wake_delay_ns 270 1
+        final_v 0.7505 0.00002
+        leak_na -10 0.2
+        leg_step_mv 3.0 0.02
+        held_step_mv -8 0.5
+        held_ns 40 3
+    }]
+} message]} {
+    set problems [list $message]
+}
+report model_wake_third $problems
+
 expect_error model_wake_one_fall {
     model_fit::wake [model_fit::read_trace $cases/model_wake_one_fall.txt {v(line) v(pd)}] 1.2 2.0 100.0 0.75 100.0
 }

@@ -173,9 +173,11 @@ proc model_fit::slew {trace} {
 }
 
 # wake
-# The run has power-up with PD high, a cold wake, power-down and a warm wake. Each switching
-# event of the warm wake is read as a step of LINE, the sleep as a leakage current, and the
-# recovery after rel_amp as the held state's disturbance. tap is the tap source's voltage.
+# The run has power-up with PD high, a cold wake, power-down and a warm wake, which is the
+# one fitted. Each switching event of that wake is read as a step of LINE, the sleep before
+# it as a leakage current, and the recovery after rel_amp as the held state's disturbance.
+# A PD rise after the fitted wake ends its window, so that a later wake can be left for the
+# comparison. tap is the tap source's voltage.
 proc model_fit::wake {trace vdd fu_mhz dc_gain_db tap line_pf} {
     variable pi
     set half [expr {$vdd / 2.0}]
@@ -187,17 +189,20 @@ proc model_fit::wake {trace vdd fu_mhz dc_gain_db tap line_pf} {
         error "wake trace: PD falls [llength $falls] times, a cold and a warm wake need 2"
     }
     set t_cold [lindex $falls 0]
-    set t_warm [lindex $falls end]
+    set t_warm [lindex $falls 1]
     set t_entry -1
+    set t_end [lindex [dict get $trace time] end]
     foreach t [crossings $trace v(pd) $half rise] {
         if {$t > $t_cold && $t < $t_warm} {
             set t_entry $t
+        }
+        if {$t > $t_warm && $t - 10e-9 < $t_end} {
+            set t_end [expr {$t - 10e-9}]
         }
     }
     if {$t_entry < 0} {
         error "wake trace: no PD rise between the cold and the warm wake"
     }
-    set t_end [lindex [dict get $trace time] end]
 
     # power-on reset, at the supply where por_n passes half the final supply
     set t_por [crossing $trace v(por_n) $half rise 0 $t_cold]
@@ -206,11 +211,11 @@ proc model_fit::wake {trace vdd fu_mhz dc_gain_db tap line_pf} {
     # bias and sequence
     set t_bias_cold [crossing $trace v(en_bias) $half rise $t_cold $t_entry]
     set t_ok_cold [crossing $trace v(bias_ok) $half rise $t_bias_cold $t_entry]
-    set t_bias [crossing $trace v(en_bias) $half rise $t_warm]
-    set t_ok [crossing $trace v(bias_ok) $half rise $t_bias]
-    set t_settle [crossing $trace v(en_settle) $half rise $t_warm]
-    set t_out [crossing $trace v(out_en) $half rise $t_warm]
-    set t_rel [crossing $trace v(rel_amp) $half rise $t_warm]
+    set t_bias [crossing $trace v(en_bias) $half rise $t_warm $t_end]
+    set t_ok [crossing $trace v(bias_ok) $half rise $t_bias $t_end]
+    set t_settle [crossing $trace v(en_settle) $half rise $t_warm $t_end]
+    set t_out [crossing $trace v(out_en) $half rise $t_warm $t_end]
+    set t_rel [crossing $trace v(rel_amp) $half rise $t_warm $t_end]
     if {!($t_bias < $t_settle && $t_settle < $t_out && $t_out < $t_rel)} {
         error "wake trace: the warm wake's en_bias, en_settle, out_en and rel_amp are out of order"
     }

@@ -123,6 +123,23 @@ foreach t $times {
 set header "time v(line) v(pd) v(rel_amp) v(ready) v(en_bias) v(out_en) v(bias_ok) v(por_n) v(settled) v(en_settle) v(vdd)"
 write_case model_wake_known.txt $header $rows
 
+# the same, then PD high from 29.6 us and a wake from 31 us whose line is far off, which the
+# fit must leave alone: it reads the second PD fall's wake up to the next PD rise
+set later $rows
+for {set k 1} {$k <= 250} {incr k} {
+    set t [expr {29.5e-6 + $k * 10e-9}]
+    set x [expr {$t - 28.27e-6}]
+    set shape [expr {$held / ($held - $tau) * (exp(-$x / $held) - exp(-$x / $tau))}]
+    set line [expr {$final + $start * exp(-$x / $tau) + $step * $shape}]
+    set pd [expr {($t >= 29.6e-6 && $t < 31e-6) ? 1.2 : 0.0}]
+    set on [expr {$t < 29.6e-6 || $t >= 31.2e-6 ? 1.2 : 0.0}]
+    if {$t >= 29.6e-6} {
+        set line 0.9
+    }
+    lappend later [list $t $line $pd $on $on $on $on $on 1.2 $on $on 1.2]
+}
+write_case model_wake_third.txt $header $later
+
 # the first 10 us alone, with one PD fall, and the same without por_n, which must fail
 set early {}
 set missing {}

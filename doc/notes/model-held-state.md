@@ -16,3 +16,9 @@ fast_hot (8.96 %), in ``make model``. At fast_hot the term makes the agreement w
 it (0.383 us, 7.3 %, hand run of the model with D = 0), because the transistor loop comes back from
 its dip faster than one pole can. Both are inside the 15 % limit. A second pole in the model would
 follow the dip better; it was not tried.
+
+**Second fix: a separate wake for the fit.** With the held pair fitted to the compared wake, the
+agreement showed only that the wake's shape was captured. The wake run now has a warm wake after
+10 us of power-down that is fitted, and the macro bench's warm wake after 20 us that is compared,
+so every parameter comes from another wake. ``make model`` then gave 2.04 % at typical, 2.79 % at
+slow_cold and 0.97 % at fast_hot (runs/model.log), at 345 to 379 s of CPU a corner.
