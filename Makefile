@@ -15,7 +15,7 @@ LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xsche
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 DRAWN := build/layout/sulva_ota.gds build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 
-.PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture
+.PHONY: all build sim corners crossings mc test check signoff clean layout lvs pex rules picture seq flow pdsweep
 all: build
 
 build: $(LEAVES) $(SEQ) $(DRAWN)
@@ -27,16 +27,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	test -s $@
 
 # sequencer: gates, SPICE and the RTL for co-simulation
-# Yosys reads no environment in a script, so the library is reached through a link.
-build/seq/stdcell_typ.lib:
+# The gate netlist comes from write_spice, and the header around it from a
+# hand-written subcircuit.
+build/seq/sulva_seq.v build/seq/sulva_seq_gates.spice &: rtl/sulva_seq.sv syn/sulva_seq.tcl
 	mkdir -p build/seq
-	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
+	yosys -q -l build/seq/yosys.log -c syn/sulva_seq.tcl
 
-build/seq/sulva_seq.v: rtl/sulva_seq.sv syn/sulva_seq.ys build/seq/stdcell_typ.lib
-	yosys -q -l build/seq/yosys.log -s syn/sulva_seq.ys
-
-build/seq/sulva_seq.spice: build/seq/sulva_seq.v syn/v2spice.tcl
-	tclsh syn/v2spice.tcl -header build/seq/sulva_seq.v $@
+build/seq/sulva_seq.spice: build/seq/sulva_seq_gates.spice syn/sulva_seq_header.spice
+	cat $^ > $@
 
 # Icarus rejects the kit's specify blocks, so they are dropped from a copy of the cells.
 build/seq/sg13g2_stdcell_functional.v:
@@ -128,6 +126,28 @@ test: build rules
 	tclsh tests/run_headroom.tcl
 	tclsh tests/run_settle.tcl
 	tclsh tests/seq/run.tcl rtl gate
+
+# sequencer: its bench (model and own tests), then the OpenROAD flow under build/flow
+seq: build
+	tclsh tests/seq/bench.tcl
+	tclsh flow/run.tcl
+
+flow: build
+	tclsh flow/run.tcl
+
+# PD widths from 0.1 to 40 ns at both CLK phases on the gate netlist, recorded outside CI
+pdsweep: build
+	mkdir -p runs
+	{ status=0; \
+	  signoff sim benches/pdsweep.toml pdsweep_high --corner typical --out build/pdsweep/high > build/pdsweep_high.log 2>&1 & high=$$!; \
+	  signoff sim benches/pdsweep.toml pdsweep_low --corner typical --out build/pdsweep/low > build/pdsweep_low.log 2>&1 || status=1; \
+	  wait $$high || status=1; \
+	  for phase in high low; do \
+	    echo "== PD pulses in the $$phase half of CLK"; \
+	    grep -h '^pulse\|_wakes =\|pulses =\|Total analysis time' build/pdsweep/$$phase/spec/pdsweep_$$phase/typical/run.log || status=1; \
+	    grep -q '^partial_wakes = 0$$' build/pdsweep/$$phase/spec/pdsweep_$$phase/typical/run.log || status=1; \
+	  done; \
+	  echo "pdsweep status $$status"; exit $$status; } 2>&1 | tee runs/pdsweep.log
 
 check: test signoff
 

@@ -140,13 +140,13 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C9
      - A PD runt can reset part of the sequencer.
      - medium
-     - Open. The PD latch and its pulse-width sweep come with the rest of the sequencer.
-     - not yet covered
+     - Closed. PD and POR_N set an always-on kit latch that only PD seen low through four sg13g2_dlygate4sd3_1 clears, and the latch alone drives the synchroniser resets, the clock stop gate and the header, so every pulse it catches lasts at least the chain delay (sequencer design note, section Power-down latch).
+     - ``make pdsweep`` (runs/pdsweep.log): PD pulses of 0.1 to 40 ns in both halves of CLK on the gate netlist as transistors, each no change or a full wake; sequencer Icarus test, PD for 5 cycles and a 0.3 ns runt in each step
    * - C10
      - The sequencer tests cannot see unknowns.
      - medium
-     - Open. Seeded random starts and an unknown monitor come with the rest of the sequencer.
-     - not yet covered
+     - Closed. An unknown monitor on every output runs from time zero at every output change and CLK edge, two runs start at time zero in power-down (PD high, and POR_N low), and 128 seeded random starts cover every value of the step register.
+     - sequencer Icarus test on the RTL and the gate netlist (428 passed, 0 failed, reset_unknowns 0); seq bench, sequencer_bench and sequencer_reset rows
    * - C11
      - The standby bench takes about 800 CPU seconds a corner.
      - medium
@@ -165,8 +165,8 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C14
      - An OR of PD with its delayed copy does not stretch a runt.
      - high
-     - Open. The PD latch and the state codes come with the rest of the sequencer.
-     - not yet covered
+     - Closed. The PD latch of C9 replaces the OR. The step codes are 00000, 00001, 00011, 00111, 01111 and 11111, each output is the AND of its bit and every bit below it, and a code with a gap falls to the step below the gap, so clearing bits never makes a later step and READY needs all five.
+     - sequencer Icarus test that clears every nonempty subset of bits of every code (57 cases on each view); ``make pdsweep``
    * - C15
      - A small-signal wake never leaves the settle window, so the flag alone would raise READY early.
      - high

@@ -1,9 +1,12 @@
 `timescale 1ns/1ps
 
-// Wake sequencer of SULVA. After PD falls, one step register (a phase and a
-// cycle count) walks the macro from bias start to amplifier release, and READY
-// follows once AMP_MIN cycles have passed and the settle flag has been high
-// for SETTLE_RUN cycles in a row. Cells named u_aon_* run from VDD and all
+// Wake sequencer of SULVA. PD sets an always-on latch that only PD seen low
+// through a chain of kit delay cells clears, so every power-down that reaches
+// the flops, the clock stop gate and the header lasts at least that delay.
+// After the release one step register, in codes whose bits are only ever added
+// on the way up, walks the macro from bias start to amplifier release, and
+// READY follows once AMP_MIN cycles have passed and the settle flag has been
+// high for SETTLE_RUN cycles in a row. Cells named u_aon_* run from VDD and all
 // others from a supply that a PMOS header cuts in power-down.
 module sulva_seq #(
     // Least number of cycles in amp, from the slowest warm wake measured on
@@ -28,17 +31,14 @@ module sulva_seq #(
 );
 
     // step codes
-    // Every transition changes one phase bit, so each output decode sees one
-    // input change at a time and cannot glitch. A loss of bias walks back to
-    // bias through the spare codes for the same reason.
-    localparam logic [2:0] PHASE_SYNC  = 3'b000;
-    localparam logic [2:0] PHASE_BIAS  = 3'b001;
-    localparam logic [2:0] PHASE_LINES = 3'b011;
-    localparam logic [2:0] PHASE_LEG   = 3'b111;
-    localparam logic [2:0] PHASE_AMP   = 3'b110;
-    localparam logic [2:0] PHASE_READY = 3'b100;
-    localparam logic [2:0] PHASE_DROP  = 3'b101;
-    localparam logic [2:0] PHASE_BACK  = 3'b010;
+    // A step sets one more bit than the step before it, so clearing any bits
+    // of a code never makes a later step, and READY needs every bit.
+    localparam logic [4:0] STEP_SYNC  = 5'b00000;
+    localparam logic [4:0] STEP_BIAS  = 5'b00001;
+    localparam logic [4:0] STEP_LINES = 5'b00011;
+    localparam logic [4:0] STEP_LEG   = 5'b00111;
+    localparam logic [4:0] STEP_AMP   = 5'b01111;
+    localparam logic [4:0] STEP_READY = 5'b11111;
 
     localparam int COUNT_BITS = $clog2(AMP_MIN + 1);
     localparam logic [COUNT_BITS-1:0] BIAS_LAST  = 3;
@@ -48,33 +48,83 @@ module sulva_seq #(
     localparam int RUN_BITS = $clog2(SETTLE_RUN + 1);
     localparam logic [RUN_BITS-1:0] RUN_FULL = SETTLE_RUN;
 
-    wire clock_stop_n;
+    wire tie_high;
+    wire sleep_request;
+    wire hold;
+    wire hold_low;
+    wire clear_n;
+    wire header_off;
     wire clock_run;
     wire reset_n;
     wire reset_meta;
     wire reset_release;
-    wire tie_high;
     logic bias_meta;
     logic bias_ready;
+    logic bias_held;
     logic settle_meta;
     logic settle_ready;
     logic settle_on;
     logic [RUN_BITS-1:0] settle_run;
-    logic [2:0] phase;
-    logic [2:0] phase_next;
+    logic [4:0] step;
+    logic [4:0] step_next;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] count_next;
+    logic bias_good;
     logic bias_lost;
     logic amp_done;
 
-    // clock stop at the pin
-    // Raw PD and POR_N go straight into the first gate so that every flop
-    // sees a static clock in power-down.
-    (* keep *) sg13g2_nand3b_1 u_aon_clock_stop (
-        .Y  (clock_stop_n),
+    // power-down latch, always on
+    (* keep *) sg13g2_tiehi u_aon_tie (
+        .L_HI(tie_high)
+    );
+
+    (* keep *) sg13g2_nand2b_1 u_aon_request (
+        .Y  (sleep_request),
         .A_N(PD),
-        .B  (CLK),
-        .C  (POR_N)
+        .B  (POR_N)
+    );
+
+    (* keep *) sg13g2_dlhrq_1 u_aon_latch (
+        .Q      (hold),
+        .D      (tie_high),
+        .GATE   (sleep_request),
+        .RESET_B(clear_n)
+    );
+
+    // release delay
+    // The chain input is low while PD is high and the chain is empty while
+    // the latch is clear, so a runt that sets the latch holds it for the whole
+    // chain delay, several times the flops' reset width of 77 to 166 ps. A
+    // runt within one chain delay after a release can come out short, but the
+    // reset synchroniser is still low then and holds everything behind it.
+    wire [4:1] hold_delay;
+
+    (* keep *) sg13g2_nor2b_1 u_aon_hold_low (
+        .Y  (hold_low),
+        .A  (sleep_request),
+        .B_N(hold)
+    );
+
+    (* keep *) sg13g2_dlygate4sd3_1 u_aon_delay_1 (.X(hold_delay[1]), .A(hold_low));
+    (* keep *) sg13g2_dlygate4sd3_1 u_aon_delay_2 (.X(hold_delay[2]), .A(hold_delay[1]));
+    (* keep *) sg13g2_dlygate4sd3_1 u_aon_delay_3 (.X(hold_delay[3]), .A(hold_delay[2]));
+    (* keep *) sg13g2_dlygate4sd3_1 u_aon_delay_4 (.X(hold_delay[4]), .A(hold_delay[3]));
+
+    (* keep *) sg13g2_nand2b_1 u_aon_clear (
+        .Y  (clear_n),
+        .A_N(sleep_request),
+        .B  (hold_delay[4])
+    );
+
+    // clock stop, header drive and reset
+    // CLK drives a transistor gate of the stop gate directly. A cell that
+    // inverts CLK internally would switch on VDD at 50 MHz in power-down.
+    wire clock_stop_n;
+
+    (* keep *) sg13g2_nand2b_1 u_aon_clock_stop (
+        .Y  (clock_stop_n),
+        .A_N(hold),
+        .B  (CLK)
     );
 
     (* keep *) sg13g2_inv_1 u_aon_clock_run (
@@ -82,20 +132,20 @@ module sulva_seq #(
         .A(clock_stop_n)
     );
 
-    (* keep *) sg13g2_nor2b_1 u_aon_reset (
-        .Y  (reset_n),
-        .A  (PD),
-        .B_N(POR_N)
+    (* keep *) sg13g2_buf_2 u_aon_header (
+        .X(header_off),
+        .A(hold)
+    );
+
+    (* keep *) sg13g2_inv_1 u_aon_reset (
+        .Y(reset_n),
+        .A(hold)
     );
 
     // reset synchroniser, always on
-    // It holds everything behind the header in reset for two edges after PD
-    // falls, long after VDDS has come up, so no flop there starts from the
-    // state it powered up in.
-    (* keep *) sg13g2_tiehi u_aon_tie (
-        .L_HI(tie_high)
-    );
-
+    // It holds everything behind the header in reset for two edges after the
+    // latch clears, long after VDDS has come up, so no flop there starts from
+    // the state it powered up in.
     (* keep *) sg13g2_dfrbpq_1 u_aon_reset_meta (
         .Q      (reset_meta),
         .CLK    (clock_run),
@@ -132,11 +182,13 @@ module sulva_seq #(
         if (!reset_release) begin
             bias_meta    <= 1'b0;
             bias_ready   <= 1'b0;
+            bias_held    <= 1'b0;
             settle_meta  <= 1'b0;
             settle_ready <= 1'b0;
         end else begin
             bias_meta    <= bias_in;
             bias_ready   <= bias_meta;
+            bias_held    <= bias_ready;
             settle_meta  <= settle_in;
             settle_ready <= settle_meta;
         end
@@ -153,23 +205,32 @@ module sulva_seq #(
     end
 
     // next step
-    assign bias_lost = !bias_ready;
+    // BIAS_OK counts as gained or lost after two equal samples. A loss walks
+    // back one step a cycle, so each edge drops one output, READY first. A
+    // code with a gap (only a partial reset makes one) first falls to the
+    // step below the gap, with every change a fall.
+    assign bias_good = bias_ready && bias_held;
+    assign bias_lost = !bias_ready && !bias_held;
     assign amp_done = (count >= AMP_LAST) && (settle_run == RUN_FULL);
 
     always_comb begin
-        case (phase)
-            PHASE_SYNC:  phase_next = PHASE_BIAS;
-            PHASE_BIAS:  phase_next = (count >= BIAS_LAST && bias_ready) ? PHASE_LINES : PHASE_BIAS;
-            PHASE_LINES: phase_next = bias_lost ? PHASE_BIAS
-                                    : (count >= LINES_LAST) ? PHASE_LEG : PHASE_LINES;
-            PHASE_LEG:   phase_next = bias_lost ? PHASE_DROP : PHASE_AMP;
-            PHASE_AMP:   phase_next = bias_lost ? PHASE_BACK
-                                    : amp_done ? PHASE_READY : PHASE_AMP;
-            PHASE_READY: phase_next = bias_lost ? PHASE_DROP : PHASE_READY;
-            PHASE_DROP:  phase_next = bias_lost ? PHASE_BIAS : PHASE_LEG;
-            default:     phase_next = PHASE_LINES;
+        case (step)
+            STEP_SYNC:  step_next = STEP_BIAS;
+            STEP_BIAS:  step_next = (count >= BIAS_LAST && bias_good) ? STEP_LINES : STEP_BIAS;
+            STEP_LINES: step_next = bias_lost ? STEP_BIAS
+                                  : (count >= LINES_LAST) ? STEP_LEG : STEP_LINES;
+            STEP_LEG:   step_next = bias_lost ? STEP_LINES : STEP_AMP;
+            STEP_AMP:   step_next = bias_lost ? STEP_LEG
+                                  : amp_done ? STEP_READY : STEP_AMP;
+            STEP_READY: step_next = bias_lost ? STEP_AMP : STEP_READY;
+            default: begin
+                step_next = STEP_SYNC;
+                for (int bit_index = 0; bit_index < 5; bit_index++)
+                    if (step[bit_index] && step_next == (5'b00001 << bit_index) - 5'b00001)
+                        step_next[bit_index] = 1'b1;
+            end
         endcase
-        if (phase_next != phase)
+        if (step_next != step)
             count_next = '0;
         else if (count == COUNT_FULL)
             count_next = count;
@@ -179,72 +240,60 @@ module sulva_seq #(
 
     always_ff @(posedge clock_run or negedge reset_release) begin
         if (!reset_release) begin
-            phase <= PHASE_SYNC;
+            step  <= STEP_SYNC;
             count <= '0;
         end else begin
-            phase <= phase_next;
+            step  <= step_next;
             count <= count_next;
         end
     end
 
     // detector enable, set with the lines step and held until PD
-    // Every code from lines onwards has bit 1 or bit 2 set, so a register
-    // value that no reset made cannot leave the detector off.
-    // Turning the detector on kicks TAP by a few mV. In the lines step the
-    // output legs are still open and n1 and n2 held, so the kick has decayed
-    // before the legs close instead of lengthening the wake.
+    // It stays on through a loss of bias, because turning the detector off
+    // kicks TAP by a few mV. In the lines step the output legs are still open
+    // and n1 and n2 held, so the turn-on kick has decayed before the legs close.
     always_ff @(posedge clock_run or negedge reset_release) begin
         if (!reset_release)
             settle_on <= 1'b0;
-        else if (phase_next[1] || phase_next[2])
+        else if (step_next[1] && step_next[0])
             settle_on <= 1'b1;
     end
 
     // output decode
-    // Each phase bit has one path to each output. The always-on output gates
-    // are forced low by reset_release, which PD clears at once, so the outputs
-    // stay driven while VDDS is off. Raw reset_n would not do: it rises with
-    // PD falling while VDDS and the decode behind it are still coming up, and
-    // the active-low decodes would pulse EN_BIAS and REL_BIAS.
-    wire phase_none_n;
-    wire phase_late_n;
-    wire amp_or_ready;
-    wire low_bits_clear;
+    // Each output is the AND of its step bit and every bit below it, in a
+    // chain where each bit has one path to each output, so a step change
+    // flips one input of each decode and cannot glitch it. The always-on
+    // output gates are forced low by reset_release, which the latch clears at
+    // once, so the outputs stay driven while VDDS is off.
+    wire [4:1] prefix;
 
-    (* keep *) sg13g2_nor3_1 u_decode_any (
-        .Y(phase_none_n), .A(phase[0]), .B(phase[1]), .C(phase[2])
-    );
-    (* keep *) sg13g2_nor2b_1 u_aon_en_bias (
-        .Y(EN_BIAS), .A(phase_none_n), .B_N(reset_release)
+    (* keep *) sg13g2_and2_1 u_decode_lines (.X(prefix[1]), .A(step[0]), .B(step[1]));
+    (* keep *) sg13g2_and2_1 u_decode_leg (.X(prefix[2]), .A(prefix[1]), .B(step[2]));
+    (* keep *) sg13g2_and2_1 u_decode_amp (.X(prefix[3]), .A(prefix[2]), .B(step[3]));
+    (* keep *) sg13g2_and2_1 u_decode_ready (.X(prefix[4]), .A(prefix[3]), .B(step[4]));
+
+    (* keep *) sg13g2_and2_1 u_aon_en_bias (
+        .X(EN_BIAS), .A(step[0]), .B(reset_release)
     );
 
-    (* keep *) sg13g2_nor2_1 u_decode_late (
-        .Y(phase_late_n), .A(phase[1]), .B(phase[2])
-    );
-    (* keep *) sg13g2_nor2b_1 u_aon_rel_bias (
-        .Y(REL_BIAS), .A(phase_late_n), .B_N(reset_release)
+    (* keep *) sg13g2_and2_1 u_aon_rel_bias (
+        .X(REL_BIAS), .A(prefix[1]), .B(reset_release)
     );
 
     (* keep *) sg13g2_and2_1 u_aon_out_en (
-        .X(OUT_EN), .A(phase[2]), .B(reset_release)
+        .X(OUT_EN), .A(prefix[2]), .B(reset_release)
     );
 
-    (* keep *) sg13g2_and2_1 u_aon_en_settle (
-        .X(EN_SETTLE), .A(settle_on), .B(reset_release)
-    );
-
-    (* keep *) sg13g2_nor2b_1 u_decode_amp (
-        .Y(amp_or_ready), .A(phase[0]), .B_N(phase[2])
-    );
     (* keep *) sg13g2_and2_1 u_aon_rel_amp (
-        .X(REL_AMP), .A(amp_or_ready), .B(reset_release)
+        .X(REL_AMP), .A(prefix[3]), .B(reset_release)
     );
 
-    (* keep *) sg13g2_nor2_1 u_decode_ready (
-        .Y(low_bits_clear), .A(phase[0]), .B(phase[1])
+    (* keep *) sg13g2_and2_1 u_aon_ready (
+        .X(READY), .A(prefix[4]), .B(reset_release)
     );
-    (* keep *) sg13g2_and3_1 u_aon_ready (
-        .X(READY), .A(low_bits_clear), .B(phase[2]), .C(reset_release)
+
+    (* keep *) sg13g2_and3_1 u_aon_en_settle (
+        .X(EN_SETTLE), .A(settle_on), .B(step[0]), .C(reset_release)
     );
 
 endmodule

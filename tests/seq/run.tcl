@@ -46,27 +46,34 @@ proc functional_cells {kit_dir output} {
     write_text $output [join $lines \n]
 }
 
-# register load of the gate netlist
+# register access in the gate netlist
 # Each flop's D net is forced to its bit and the clock net gets two
 # forced edges, during the low phase of CLK. The second edge is needed
 # because the registers are still held by the reset synchroniser at the
-# first one.
-proc gate_load {netlist output} {
+# first one. A partial reset forces the inverted reset inside each chosen
+# step flop.
+proc gate_access {netlist build} {
     set text [read_text $netlist]
     set forces {}
     set releases {}
+    set clear_forces {}
+    set clear_releases {}
+    set step_bits [dict create]
     set count 0
-    foreach {whole body} [regexp -all -inline {sg13g2_dfrbpq?_1\s+\S+\s*\(([^;]*)\);} $text] {
+    set scalars {reset_meta reset_value[0] reset_release reset_value[1]
+                 bias_meta bias_value[0] bias_ready bias_value[1] bias_held bias_value[1]
+                 settle_meta settle_value[0] settle_ready settle_value[1]
+                 settle_on on_value}
+    foreach {whole instance body} [regexp -all -inline {sg13g2_dfrbpq?_1\s+(\S+)\s*\(([^;]*)\);} $text] {
         if {![regexp {\.D\(\s*(\\\S+ |[\w$]+)\s*\)} $body -> d_net]
             || ![regexp {\.Q\(\s*(\\\S+ |[\w$]+)\s*\)} $body -> q_net]} {
             error "cannot read D and Q of a flop in $netlist"
         }
-        set scalars {reset_meta reset_value[0] reset_release reset_value[1]
-                     bias_meta bias_value[0] bias_ready bias_value[1]
-                     settle_meta settle_value[0] settle_ready settle_value[1]
-                     settle_on on_value}
-        if {[regexp {^\\?(phase|count|settle_run)\[(\d+)\] $} $q_net -> register bit]} {
-            set value "[dict get {phase phase count count settle_run run} $register]_value\[$bit\]"
+        if {[regexp {^\\?(step|count|settle_run)\[(\d+)\] $} $q_net -> register bit]} {
+            set value "[dict get {step step count count settle_run run} $register]_value\[$bit\]"
+            if {$register eq "step"} {
+                dict set step_bits $bit [list $instance $q_net]
+            }
         } elseif {[dict exists $scalars $q_net]} {
             set value [dict get $scalars $q_net]
         } else {
@@ -76,28 +83,37 @@ proc gate_load {netlist output} {
         lappend releases "        release dut.$d_net;"
         incr count
     }
-    if {$count != 21} {
-        error "expected 21 flops in $netlist, found $count"
+    if {$count != 24} {
+        error "expected 24 flops in $netlist, found $count"
     }
-    set clocks {dut.clock_run}
+    if {[dict size $step_bits] != 5} {
+        error "expected 5 step flops in $netlist, found [dict size $step_bits]"
+    }
+
     set body [join $forces \n]\n
     foreach level {0 1 0 1 0} {
-        foreach clock $clocks {
-            append body "        force $clock = 1'b$level;\n"
-        }
-        append body "        #1;\n"
+        append body "        force dut.clock_run = 1'b$level;\n        #1;\n"
     }
     append body [join $releases \n]\n
-    foreach clock $clocks {
-        append body "        release $clock;\n"
+    append body "        release dut.clock_run;\n"
+    write_text $build/gate_load.svh $body
+
+    set read_lines {}
+    foreach bit [lsort -integer [dict keys $step_bits]] {
+        lassign [dict get $step_bits $bit] instance q_net
+        lappend clear_forces "        if (mask\[$bit\]) force dut.$instance.int_fwire_r = 1'b1;"
+        lappend clear_releases "        release dut.$instance.int_fwire_r;"
+        lappend read_lines "        read_step\[$bit\] = dut.$q_net;"
     }
-    write_text $output $body
+    write_text $build/gate_clear.svh "[join $clear_forces \n]\n        #0.1;\n[join $clear_releases \n]\n"
+    write_text $build/gate_step.svh "[join $read_lines \n]\n"
 }
 
 if {![info exists env(PDK_ROOT)]} {
     puts "PDK_ROOT is not set"
+    puts "reset_unknowns = 6"
     puts "0 passed, 1 failed"
-    exit 1
+    exit 2
 }
 set kit_dir [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set cells $build/sg13g2_stdcell_functional.v
@@ -105,6 +121,8 @@ functional_cells $kit_dir $cells
 
 set passed 0
 set failed 0
+set broken 0
+set reset_unknowns 0
 foreach view $views {
     set sources [list tests/seq/tb_sulva_seq.sv]
     set defines {}
@@ -114,12 +132,13 @@ foreach view $views {
         }
         gate {
             if {![file exists $build/sulva_seq.v]
-                || [catch {gate_load $build/sulva_seq.v $build/gate_load.svh} message]} {
+                || [catch {gate_access $build/sulva_seq.v $build} message]} {
                 if {![info exists message]} {
                     set message "$build/sulva_seq.v is missing"
                 }
                 puts "gate: $message"
-                incr failed
+                incr broken
+                incr reset_unknowns 6
                 continue
             }
             lappend sources $build/sulva_seq.v
@@ -127,7 +146,7 @@ foreach view $views {
         }
         default {
             puts "unknown view $view"
-            incr failed
+            incr broken
             continue
         }
     }
@@ -137,26 +156,38 @@ foreach view $views {
     if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -Wno-implicit-dimensions \
                     -s tb_sulva_seq -o $image {*}$defines {*}$sources 2>@1} message]} {
         puts "$view: compile failed\n$message"
-        incr failed
+        incr broken
+        incr reset_unknowns 6
         continue
     }
-    set status 0
-    if {[catch {exec vvp -n $image 2>@1} log options]} {
-        set status 1
-    }
-    puts "== $view"
-    puts $log
-    if {[regexp -line {^(\d+) passed, (\d+) failed$} $log -> view_passed view_failed]} {
-        incr passed $view_passed
-        incr failed $view_failed
-        if {$status && $view_failed == 0} {
-            incr failed
+    foreach mode {pd por} {
+        set status 0
+        if {[catch {exec vvp -n $image +start=$mode 2>@1} log options]} {
+            set status 1
         }
-    } else {
-        puts "$view: no closing line from the testbench"
-        incr failed
+        puts "== $view, start $mode"
+        puts $log
+        if {[regexp -line {^(\d+) passed, (\d+) failed$} $log -> view_passed view_failed]
+            && [regexp -line {^reset_unknowns = (\d+)$} $log -> unknowns]} {
+            incr passed $view_passed
+            incr failed $view_failed
+            incr reset_unknowns $unknowns
+            if {$status && $view_failed == 0} {
+                incr broken
+            }
+        } else {
+            puts "$view: no closing lines from the testbench"
+            incr broken
+            incr reset_unknowns 6
+        }
     }
 }
 
+puts "reset_unknowns = $reset_unknowns"
+# A view that could not run counts as failed, and the exit status says so.
+incr failed $broken
 puts "$passed passed, $failed failed"
+if {$broken} {
+    exit 2
+}
 exit [expr {$failed != 0}]
