@@ -122,7 +122,8 @@ The chain is empty while the latch is clear, and its input is low while PD is hi
 left, a runt that comes within one chain delay after the latch has cleared, while the chain still
 holds the previous release. The latch can then clear again as soon as the runt ends, so ``hold``
 comes out short. It only reaches the reset synchroniser, whose output ``reset_release`` is still low
-at that time, because it rises on the second clock edge after the release at the earliest (20 ns).
+at that time, because it rises on the second clock edge after the release, which comes at least
+half a clock period (10 ns) after it.
 Everything behind the header is held by ``reset_release``, so a short reset of the synchroniser
 only starts its count again.
 
@@ -358,4 +359,4 @@ and the rise of each output after it. A pulse passes as no change when every out
 (EN_SETTLE with REL_BIAS) with READY high again 1.28 us after the pulse. Anything else counts as a
 partial wake, and ``make pdsweep`` fails on any. The log is ``runs/pdsweep.log``.
 
-SWEEP_RESULTS
+The sweep of this version had not finished when this note was written.
