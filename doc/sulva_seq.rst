@@ -359,4 +359,20 @@ and the rise of each output after it. A pulse passes as no change when every out
 (EN_SETTLE with REL_BIAS) with READY high again 1.28 us after the pulse. Anything else counts as a
 partial wake, and ``make pdsweep`` fails on any. The log is ``runs/pdsweep.log``.
 
-The sweep of this version had not finished when this note was written.
+Every one of the 20 pulses gave a full wake, in both halves of CLK, and none was a partial wake.
+Even the 0.1 ns pulse set the latch, so none passed as no change. ``hold`` stayed high for the
+pulse plus about 1.5 ns:
+
+============ ============================ ============================ ==============================
+PD pulse     ``hold`` high, CLK high half ``hold`` high, CLK low half  READY after the pulse (high/low)
+============ ============================ ============================ ==============================
+0.1 ns       1.64 ns                      1.64 ns                      1.038 / 1.048 us
+0.3 ns       1.74 ns                      1.74 ns                      1.038 / 1.048 us
+1 ns         2.44 ns                      2.44 ns                      1.038 / 1.048 us
+5 ns         6.44 ns                      6.44 ns                      1.038 / 1.048 us
+40 ns        41.44 ns                     41.44 ns                     1.078 / 1.088 us
+============ ============================ ============================ ==============================
+
+So the shortest power-down that reaches the flops is about ten times their largest minimum reset
+width. The other widths are in ``runs/pdsweep.log``. Each deck took about 3,700 s of ngspice CPU
+(3,693 s and 3,666 s), which is why the sweep stays outside CI. It was run at typical only.
