@@ -141,7 +141,7 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
      - A PD runt can reset part of the sequencer.
      - medium
      - Closed. PD and POR_N set an always-on kit latch that only PD seen low through four sg13g2_dlygate4sd3_1 clears, and the latch alone drives the synchroniser resets, the clock stop gate and the header, so every pulse it catches lasts at least the chain delay (sequencer design note, section Power-down latch).
-     - ``make pdsweep`` (runs/pdsweep.log): PD pulses of 0.1 to 40 ns in both halves of CLK on the gate netlist as transistors, each no change or a full wake; sequencer Icarus test, PD for 5 cycles and a 0.3 ns runt in each step
+     - ``make pdsweep`` (runs/pdsweep.log): PD pulses of 0.1 to 40 ns in both halves of CLK on the gate netlist as transistors at typical, all 20 a full wake with the latch held at least 1.64 ns; sequencer Icarus test, PD for 5 cycles and a 0.3 ns runt in each step
    * - C10
      - The sequencer tests cannot see unknowns.
      - medium
@@ -166,7 +166,7 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
      - An OR of PD with its delayed copy does not stretch a runt.
      - high
      - Closed. The PD latch of C9 replaces the OR. The step codes are 00000, 00001, 00011, 00111, 01111 and 11111, each output is the AND of its bit and every bit below it, and a code with a gap falls to the step below the gap, so clearing bits never makes a later step and READY needs all five.
-     - sequencer Icarus test that clears every nonempty subset of bits of every code (57 cases on each view); ``make pdsweep``
+     - sequencer Icarus test that clears every nonempty subset of bits of every code (57 cases on each view); ``make pdsweep``, every runt from 0.1 ns on held for at least 1.64 ns
    * - C15
      - A small-signal wake never leaves the settle window, so the flag alone would raise READY early.
      - high
