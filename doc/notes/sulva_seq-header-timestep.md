@@ -170,3 +170,19 @@ sources to 1.2 V, so it was not a slow_cold run and is not counted. The awake li
 pending list for slow_cold. The settle run stays at 48 edges, because READY rose early in two of
 ten mismatch samples with 32 (note on the cold-wake settle run). The testbench now takes about 25
 CPU minutes a corner, over the 6 minutes that it is allowed, so that limit stays open.
+
+## With the PD latch
+
+The sequencer now has its PD latch, a delay chain and step codes that only add bits, and its gate
+netlist comes from Yosys's write_spice. Hand runs of the standby testbench with that netlist
+(``signoff sim signoff/sulva.toml standby --corner fast_hot`` and ``--corner slow_cold``, extracted
+amplifier core, the rest schematic):
+
+| Corner | Result | CPU |
+|---|---|---|
+| fast_hot | ran through: pd_current_ua 0.651, active_uw 437.4, line_awake_error_mv 0.145 | 1907 s |
+| slow_cold | stopped at 5.27499 us, 0.27 us into the warm wake, node clk | 1259 s |
+
+The stop moved from the cold wake (2.49 us) to the warm wake with the new netlist, which again
+follows the step sequence, so the awake line at slow_cold stays on the pending list. The power-down
+current rose by 0.1 uA with the always-on latch and delay cells (seqleak 0.235 uA at fast_hot).
