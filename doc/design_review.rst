@@ -150,8 +150,8 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
    * - C11
      - The standby bench takes about 800 CPU seconds a corner.
      - medium
-     - Still open. With the sequencer's header the standby bench stopped with 'timestep too small', and a KLU solver, shunts and a shorter timeline each moved the stop. With the step held to 0.5 ns it runs through at typical and fast_hot but still stops at slow_cold, and takes about 25 CPU minutes a corner (failure note of the sequencer on the header time step).
-     - CPU time of each bench, printed by CI; awake_line on the pending list
+     - Still open. With the sequencer's header the standby bench stopped with 'timestep too small', and a KLU solver, shunts and a shorter timeline each moved the stop. With the step held to 0.5 ns it runs through at typical and fast_hot but still stops at slow_cold, and with the PD-latch sequencer it took 1,907 CPU seconds at fast_hot (failure note of the sequencer on the header time step).
+     - CPU time of each bench, printed by CI; awake_line and standby_cpu on the pending list
    * - C12
      - The Cc2 doublet cannot reach its target by Rc2 alone, because the mid-node impedance is 0.72/gm1.
      - high
