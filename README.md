@@ -85,7 +85,7 @@ The project needs the tools of the chip machine on its PATH, which no package pr
 
 `signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off: `.ci/run` on a clean clone of this version ends SIGNOFF OPEN for sulva, with every failed item on the pending list, and SIGNOFF PASS for the drawn core sulva_ota. The last such run took about 27 minutes on 8 cores, most of it in the standby bench (about 25 CPU minutes a corner), and ended with 28 of the 36 items of the spec check passed.
 
-Other targets: `make corners` runs every bench at the three corners, `make crossings` the crossing points and the passives against the transistors (crossings/passives.toml), and `make mc` the mismatch runs (offset at typical over 30 samples, macro and loop at slow_cold over 10), each writing its log under runs/. `make layout lvs pex rules` draws the core, checks it and runs the own LU.b and wide-metal measure. `make schematics` writes the pictures of the three leaf schematics into doc/. `make test` runs the own tests alone.
+Other targets: `make corners` runs every bench at the three corners, `make crossings` the crossing points and the passives against the transistors (crossings/passives.toml), and `make mc` the mismatch runs (offset at typical over 30 samples, macro and loop at slow_cold over 10), each writing its log under runs/. `make layout lvs pex rules` draws the core, checks it and runs the own LU.b and wide-metal measure. `make schematics` writes the pictures of the three leaf schematics into doc/. `make model` fits the real-number model at the three corners and compares its wake with the transistors (runs/model.log), `make seq` runs the seq bench and the OpenROAD flow of the sequencer, `make pdsweep` sweeps PD pulses of 0.1 to 40 ns over the sequencer's gate netlist as transistors (runs/pdsweep.log, about an hour of CPU for each CLK phase), and `make long_sleep` runs one wake after 1 ms of power-down at fast_hot on transistors (runs/long_sleep.log). `make test` runs the own tests alone.
 
 ## Layout of the project
 
@@ -94,11 +94,13 @@ Other targets: `make corners` runs every bench at the three corners, `make cross
 | xschem/ | leaf schematics sulva_ota, sulva_bias and sulva_settle with their symbols, and the scripts that draw them by signal flow |
 | layout/ | the Magic script that draws sulva_ota, the kit passives through KLayout, the own rule measure |
 | spice/ | hand-written levels above: sulva_core (leaves and control-line drivers) and sulva (core and sequencer gates) |
-| rtl/, syn/ | the sequencer in SystemVerilog, its Yosys script and the gate-to-SPICE script |
+| rtl/, syn/ | the sequencer in SystemVerilog, and its Yosys script, which writes the gate netlist for Icarus and, through write_spice, for ngspice, with the hand-written header wrapper |
+| model/ | the timed real-number model of the macro (amplifier, bias, settle detector), which runs the sequencer RTL itself |
+| flow/ | the stock OpenROAD flow's configuration for the sequencer on sg13g2_stdcell, its constraints and hooks, and the script of the flow bench |
 | benches/ | ngspice decks, one per analysis, and the shared measure and fixture includes |
-| tests/ | known-answer tests of the own measures (inputs in tests/cases), the sequencer's Icarus test and the planted faults (tests/faults) |
-| tools/ | the per-sample collector of the mismatch runs, and the datasheet generator with its plots |
-| crossings/ | the configuration of the passives-against-transistors runs, outside CI |
+| tests/ | known-answer tests of the own measures and of the model fit (inputs in tests/cases), the sequencer's Icarus tests and the seq bench, the self-checking testbench around the model (tests/model) and the planted faults (tests/faults) |
+| tools/ | the model bench and its fit, the per-sample collector of the mismatch runs, and the datasheet generator with its plots |
+| crossings/ | the configurations of the runs outside CI: the passives against the transistors, and the 1 ms sleep on transistors |
 | runs/ | logs of the recorded runs |
 | signoff/ | the sign-off configurations (sulva.toml, sulva_ota.toml for the drawn core), the locked limits and the pending list |
 | doc/ | design notes of each block, the design review table, and doc/notes with each design failure |
