@@ -128,12 +128,12 @@ the other blocks, and the model figures are from Icarus with that corner's fit.
 ================================== ======== ========= ========
 Figure                             typical  slow_cold fast_hot
 ================================== ======== ========= ========
-warm wake, transistors (us)        0.392    0.430     0.413
-warm wake, model (us)              0.384    0.418     0.409
-wake_error_pct (%)                 2.04     2.79      0.97
-PD fall to rel_amp, transistors    270.9    290.9     270.9
-PD fall to rel_amp, model (ns)     270      290       270
-READY margin, model (ns)           847      853       822
+warm wake, transistors (us)        0.415    0.451     0.435
+warm wake, model (us)              0.411    0.439     0.435
+wake_error_pct (%)                 0.96     2.66      0.00
+PD fall to rel_amp, transistors    290.9    310.9     290.9
+PD fall to rel_amp, model (ns)     290      310       290
+READY margin, model (ns)           840      852       816
 dc_gain_db                         96.2     100.5     90.0
 fu_mhz                             2.70     2.12      3.44
 slew up / down (V/us)              0.66/0.59 0.47/0.38 1.06/0.91
@@ -141,15 +141,15 @@ leak_na                            0.71     0.57      43.7
 droop over the fitted 10 us (mV)   0.83     0.70      5.09
 droop over 20 us, model (mV)       0.90     0.76      9.46
 entry_step_mv                      0.75     0.64      0.72
-settle_kick_mv                     -0.55    -0.48     -0.48
-leg_step_mv                        3.35     3.53      3.19
-held_step_mv / held_ns             -9.2/37  -10.3/41  -12.1/43
-held_rms_mv                        0.39     0.69      0.47
+settle_kick_mv                     -0.55    -0.48     -0.47
+leg_step_mv                        3.41     3.57      3.26
+held_step_mv / held_ns             -8.6/41  -9.8/43   -11.8/45
+held_rms_mv                        0.37     0.67      0.47
 por_v                              0.83     1.04      0.66
 bias_ok_ns (warm / cold)           74/74    95/94     62/62
 window (mV)                        +26/-26  +21/-22   +33/-32
 settle entry / leave delay (ns)    34/51    43/55     30/50
-CPU time of the bench (s)          360      379       345
+CPU time of the bench (s)          336      344       334
 ================================== ======== ========= ========
 
 The limit is 15 % at every corner (the specification's model agreement row). When the held-state
@@ -168,8 +168,8 @@ least 0 at fast_hot, where the line leaks most.
 Figure (model, 1 ms of PD)      typical slow_cold fast_hot
 =============================== ======= ========= ========
 long_sleep_droop_mv             7.9     6.3       437.7
-long_sleep_wake_us              0.337   0.363     0.880
-long_sleep_ready_margin_ns      894     908       871
+long_sleep_wake_us              0.358   0.384     0.900
+long_sleep_ready_margin_ns      893     907       871
 =============================== ======= ========= ========
 
 At fast_hot the line drifts up by 0.44 V in 1 ms, out of the detector window, and the wake slews
@@ -181,7 +181,7 @@ RTL in d_cosim, the clock held low from 10 us to 2 us before the wake, recorded 
 ``runs/long_sleep.log``). LINE drifted up by 372.6 mV, the wake took 0.613 us and READY rose 898 ns
 after LINE was valid. The model's constant leakage overstates the drift by 17 %, because the real
 leakage falls as LINE rises towards VDD, and its slew-limited return is slower than the transistors'
-(0.880 against 0.613 us). READY is truthful in both.
+(0.900 against 0.613 us). READY is truthful in both.
 
 Tests of the fit
 ----------------

@@ -21,4 +21,5 @@ follow the dip better; it was not tried.
 agreement showed only that the wake's shape was captured. The wake run now has a warm wake after
 10 us of power-down that is fitted, and the macro bench's warm wake after 20 us that is compared,
 so every parameter comes from another wake. ``make model`` then gave 2.04 % at typical, 2.79 % at
-slow_cold and 0.97 % at fast_hot (runs/model.log), at 345 to 379 s of CPU a corner.
+slow_cold and 0.97 % at fast_hot, at 345 to 379 s of CPU a corner, and with the sequencer's PD latch,
+which adds one clock cycle before rel_amp, 0.96, 2.66 and 0.00 % (runs/model.log).
