@@ -178,10 +178,10 @@ last 5 us of the fitted 10 us power-down near 0.75 V.
 
 The same wake was run once on transistors at fast_hot with ``make long_sleep`` (extracted core, the
 RTL in d_cosim, the clock held low from 10 us to 2 us before the wake, recorded in
-``runs/long_sleep.log``). LINE drifted up by 372.6 mV, the wake took 0.613 us and READY rose 898 ns
+``runs/long_sleep.log``). LINE drifted up by 372.6 mV, the wake took 0.633 us and READY rose 898 ns
 after LINE was valid. The model's constant leakage overstates the drift by 17 %, because the real
 leakage falls as LINE rises towards VDD, and its slew-limited return is slower than the transistors'
-(0.900 against 0.613 us). READY is truthful in both.
+(0.900 against 0.633 us). READY is truthful in both.
 
 Tests of the fit
 ----------------
