@@ -115,13 +115,13 @@ $(VENV_STAMP): tools/requirements.txt
 
 venv: $(VENV_STAMP)
 
-# datasheet from the last sign-off run; RUN, DRAWN and WAVES name other run folders
+# datasheet from the last sign-off run; RUN, DRAWN_RUN and WAVES name other run folders
 RUN ?= build/signoff/sulva
-DRAWN ?= build/signoff/sulva_ota
+DRAWN_RUN ?= build/signoff/sulva_ota
 WAVES ?= $(RUN)
 
 datasheet: $(VENV_STAMP) $(SCHEMATIC_PNG)
-	tclsh tools/datasheet.tcl $(RUN) $(DRAWN) $(WAVES)
+	tclsh tools/datasheet.tcl $(RUN) $(DRAWN_RUN) $(WAVES)
 
 # own measure of LU.b and the wide-metal spacing: its tests, then the drawn core
 rules: $(OTA_GDS)

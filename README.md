@@ -34,7 +34,7 @@ The amplifier is a three-stage class-AB op-amp with reverse-nested indirect comp
 
 ## Results
 
-The sign-off table of the last clean-clone CI run is runs/signoff.md, written from the report of `signoff run signoff/sulva.toml` in that run (every bench at typical, slow_cold and fast_hot and at the crossing rows, with the amplifier core simulated from its extracted layout, capacitance only, and the other blocks from their schematics). The main figures from it are below, as the worst corner and the range over the corners. The drawn core is also judged apart by `signoff run signoff/sulva_ota.toml`. Nothing is from the model, which is not built yet. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C). A limit marked "stretch" gates nothing.
+The sign-off table of the last clean-clone CI run is runs/signoff.md, written from the report of `signoff run signoff/sulva.toml` in that run (commit 9b595d0: every bench at typical, slow_cold and fast_hot and at the crossing rows, with the amplifier core simulated from its extracted layout, capacitance only, and the other blocks from their schematics). The main figures from it are below, as the worst corner and the range over the corners. The model rows come from the real-number model in Icarus, fitted at each corner, and the sequencer rows from its Icarus benches and its routed gates. The drawn core is also judged apart by `signoff run signoff/sulva_ota.toml`. The datasheet, doc/datasheet.md, is written from the same run. Corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C). A limit marked "stretch" gates nothing.
 
 | Figure (bench) | Limit | Worst (corner) | Range over the corners | Status |
 |---|---|---|---|---|
@@ -43,29 +43,35 @@ The sign-off table of the last clean-clone CI run is runs/signoff.md, written fr
 | Gain margin (loop, project row) | at least 6 dB | 13.2 dB (slow_cold) | 13.2 to 15.3 dB | met |
 | Phase margin and gain at ff, 1.08 V, 85 C (loop) | 60 deg, 70 dB | 64.4 deg, 74.3 dB | | met |
 | Gain at ss, 1.08 V, 85 C (loop) | at least 70 dB | 77.2 dB | | met |
-| Warm wake, PD fall to LINE within 1 mV (macro) | at most 2 us, stretch 1 us | 0.430 us (slow_cold) | 0.392 to 0.430 us | met, stretch met |
-| Warm wake at ss, 1.32 V, -20 C (macro) | at most 2 us | 0.419 us | | met |
+| Warm wake, PD fall to LINE within 1 mV (macro) | at most 2 us, stretch 1 us | 0.451 us (slow_cold) | 0.415 to 0.451 us | met, stretch met |
+| Warm wake at ss, 1.32 V, -20 C (macro) | at most 2 us | 0.440 us | | met |
 | Kick recovery (macro) | at most 300 ns | 225 ns (slow_cold) | 156 to 225 ns | met |
 | Kicks met (macro) | 10 of 10 | 10 | | met |
-| READY margin, cold and warm wakes (macro) | at least 0 ns | 506 ns (slow_cold) | 506 to 805 ns | met |
-| READY margin after a power-up with PD low (macro_pdlow) | at least 0 ns | 192 ns (fast_hot) | 192 to 629 ns | met |
-| LINE excursion on the warm wake (macro, project row) | at most 5 mV | 4.0 mV (fast_hot) | 2.5 to 4.0 mV | met |
-| n1 at out_en (macro, project row) | at most 5 mV | 2.6 mV (slow_cold) | 1.1 to 2.6 mV | met |
+| READY margin, cold and warm wakes (macro) | at least 0 ns | 498 ns (slow_cold) | 498 to 805 ns | met |
+| READY margin after a power-up with PD low (macro_pdlow) | at least 0 ns | 192 ns (fast_hot) | 192 to 583 ns | met |
+| LINE excursion on the warm wake (macro, project row) | at most 5 mV | 4.0 mV (fast_hot) | 2.6 to 4.0 mV | met |
+| n1 at out_en (macro, project row) | at most 5 mV | 2.7 mV (slow_cold) | 0.9 to 2.7 mV | met |
 | Doublets over fu, Cc1 and Cc2 (doublet, project rows) | above 1.0 | 2.42 and 1.06 (slow_cold) | | met |
-| Least saturation margin (headroom, project row) | at least 0 mV | -77.7 mV (fast_hot) | -77.7 to -43.7 mV | missed by the stage-2 tail |
+| Least saturation margin (headroom, project row) | at least 0 mV | -77.7 mV (fast_hot) | -77.7 to -43.7 mV | missed by the stage-2 tail (pending) |
 | Offset sigma, 30 samples at typical (offset) | at most 3 mV | 1.68 mV | | met |
 | Line noise at 100 kHz (noise) | at most 50 nV/rtHz, stretch | 36.3 (fast_hot) | 34.2 to 36.3 | met |
 | Bias start-up (startup) | at most 2 us | 1.10 us (slow_cold) | 0.61 to 1.10 us | met |
 | Settle window edges (settle) | 10 to 40 mV each side | +33.1 / -31.9 mV (fast_hot) | | met |
 | Settle delay, 5 mV overdrive (settle) | at most 100 ns | 54.7 ns (slow_cold) | | met |
-| Sequencer share of the power-down current (seqleak) | at most 0.3 uA | 0.136 uA | | met |
-| Power-down current at fast_hot (standby) | at most 1 uA | 0.549 uA | | met |
-| Active power at typical (standby) | at most 800 uW | 270 uW | | met |
+| Sequencer share of the power-down current (seqleak) | at most 0.3 uA | 0.235 uA | | met |
+| Power-down current at fast_hot (standby) | at most 1 uA | 0.651 uA | | met |
+| Active power at typical (standby) | at most 800 uW | 274 uW | | met |
 | LINE against the tap when awake (standby) | at most 1 mV | no figure at slow_cold | 0.069 mV (typical), 0.145 mV (fast_hot) | the bench stops at slow_cold (pending) |
+| Model against transistors on the warm wake time (model) | at most 15% | 2.66% (slow_cold) | 0.0 to 2.66% | met |
+| READY margin after 1 ms of power-down (model, project row) | at least 0 ns | 871 ns (fast_hot) | | met |
+| Sequencer bench failures and unknowns after reset (seq) | 0 and 0 | 0 and 0 | | met |
+| Routed sequencer: setup and hold slack, router violations (flow) | at least 0 ns, 0 | 18.27 ns, 0.124 ns, 0 | | met |
 
-On the drawn core (signoff/sulva_ota.toml): DRC and LVS pass, the area is 22,925 um2 against its 25,000 um2 goal, and the extracted loop reads at least 13.2 dB of gain margin and 64.3 degrees of phase margin over the corners and at ff, 1.08 V. The compensation was sized on the extracted core, and Rc1 and Rc2 depart from the cancellation rule for that reason (design note of sulva_ota, section On the drawn core).
+The planted faults (two circuit slips, one of which moves fu, a parameter of the model, and one logic slip) are each caught in that run, and the layout fault of the drawn core in its own configuration. On the drawn core (signoff/sulva_ota.toml): DRC and LVS pass, the area is 22,925 um2 against its 25,000 um2 goal, and the extracted loop reads at least 13.2 dB of gain margin and 64.3 degrees of phase margin over the corners and at ff, 1.08 V. The compensation was sized on the extracted core, and Rc1 and Rc2 depart from the cancellation rule for that reason (design note of sulva_ota, section On the drawn core).
 
-The recorded runs outside CI are runs/mc.log (`make mc`: 10 mismatch samples of the macro and the loop at slow_cold on the extracted core, the offset over 30), with the least READY margin of the samples at 150 ns, and runs/crossings.log (`make crossings`, with the passives against the transistors, last run before the core was drawn). What is missed or not built yet is listed with its reason in signoff/pending, which CI prints.
+A wake after 1 ms of power-down at fast_hot was run once on transistors (`make long_sleep`, runs/long_sleep.log): LINE drifts up by 373 mV through the leakage of the open output legs, so that wake is no longer a small-signal event, but it completes in 0.633 us and READY rises 898 ns after LINE is valid. The model reads 438 mV and 871 ns for the same case (design note of the model, section Long sleep). The other recorded runs outside CI are runs/model.log (`make model`), runs/pdsweep.log (`make pdsweep`, every PD pulse from 0.1 to 40 ns in both CLK halves gives either nothing or a full wake, at typical), runs/mc.log (`make mc`: 10 mismatch samples of the macro and the loop at slow_cold on the extracted core, the offset over 30, least READY margin 150 ns, run before the PD latch was added), and runs/crossings.log (`make crossings`, with the passives against the transistors, last run before the core was drawn).
+
+What is still open is listed with its reason in signoff/pending, which CI prints: the headroom row (the stage-2 tail, three attempts recorded in doc/notes), the awake line at slow_cold (the standby bench stops with 'timestep too small' there, attempts in the note on the header time step), and the standby bench's CPU time of about 28 minutes a corner against the 6 minutes that the plan allows (design review C11).
 
 ## Getting started
 
@@ -77,13 +83,13 @@ The tests are the own measurement tests, the own layout-rule measure, the sequen
 
     make check
 
-After a sign-off run, the datasheet doc/datasheet.md and its plots are written from that run's folders (build/signoff/sulva and build/signoff/sulva_ota by default, or others given as RUN, DRAWN and WAVES). The command fails if a section of the run is missing:
+After a sign-off run, the datasheet doc/datasheet.md and its plots are written from that run's folders (build/signoff/sulva and build/signoff/sulva_ota by default, or others given as RUN, DRAWN_RUN and WAVES). The command fails if a section of the run is missing:
 
     make datasheet
 
 The project needs the tools of the chip machine on its PATH, which no package provides: ngspice 45 with XSPICE and d_cosim, xschem, Yosys, Icarus Verilog, Magic, KLayout, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under PDK_ROOT and a Python with the klayout module in PYTHON_EXE. CI stops with a message that names any of them that is missing. The clone must sit beside the folder shared/ of the project (../shared), whose locked files `signoff` compares with the copies in signoff/.
 
-`signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off: `.ci/run` on a clean clone of this version ends SIGNOFF OPEN for sulva, with every failed item on the pending list, and SIGNOFF PASS for the drawn core sulva_ota. The last such run took about 27 minutes on 8 cores, most of it in the standby bench (about 25 CPU minutes a corner), and ended with 28 of the 36 items of the spec check passed.
+`signoff run signoff/sulva.toml` runs every bench at the typical, slow_cold and fast_hot corners and at the crossing rows, and holds each figure to the specification. `signoff run signoff/sulva_ota.toml` checks the drawn amplifier core (KLayout DRC, netgen LVS, the loop on the extracted core). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. The project is not signed off: `.ci/run` on a clean clone of commit 9b595d0 ends SIGNOFF OPEN for sulva, with every failed item on the pending list, and SIGNOFF PASS for the drawn core sulva_ota. That run took about 38 minutes on 8 cores, most of it in the standby bench (1,045 to 1,707 CPU seconds a corner), and ended with 35 of the 37 items of the spec check passed.
 
 Other targets: `make corners` runs every bench at the three corners, `make crossings` the crossing points and the passives against the transistors (crossings/passives.toml), and `make mc` the mismatch runs (offset at typical over 30 samples, macro and loop at slow_cold over 10), each writing its log under runs/. `make layout lvs pex rules` draws the core, checks it and runs the own LU.b and wide-metal measure. `make schematics` writes the pictures of the three leaf schematics into doc/. `make model` fits the real-number model at the three corners and compares its wake with the transistors (runs/model.log), `make seq` runs the seq bench and the OpenROAD flow of the sequencer, `make pdsweep` sweeps PD pulses of 0.1 to 40 ns over the sequencer's gate netlist as transistors (runs/pdsweep.log, about an hour of CPU for each CLK phase), and `make long_sleep` runs one wake after 1 ms of power-down at fast_hot on transistors (runs/long_sleep.log). `make test` runs the own tests alone.
 

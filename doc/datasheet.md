@@ -36,32 +36,32 @@ Each figure is labelled by where it comes from: extraction means the amplifier c
 |---|---|---|---|---|---|---|---|---|---|---|
 | DC open-loop gain, extracted core | at least 70 | dB | 96.23 | 100.5 | 90.01 |  | 20.01 | extraction | R1 | met |
 | Phase margin as a unity-gain follower into 100 pF, extracted core | at least 60 | deg | 72.47 | 77.57 | 64.34 |  | 4.345 | extraction | R1 | met |
-| Wake-up from PD release after 20 us of power-down to within 1 mV of final, whole macro | at most 2 | us | 0.392 | 0.43 | 0.413 |  | 1.57 | extraction | R1 | met |
+| Wake-up from PD release after 20 us of power-down to within 1 mV of final, whole macro | at most 2 | us | 0.415 | 0.451 | 0.435 |  | 1.549 | extraction | R1 | met |
 | Recovery from a discharged 2 pF kick to within 1 mV, extracted core | at most 300 | ns | 187 | 225 | 156 |  | 75 | extraction | R1 | met |
 | Input offset sigma, untrimmed | at most 3 | mV |  |  |  | 1.677 (typical, sigma of 30 samples) | 1.323 | extraction | R1 | met |
-| Power-down supply current, whole macro with its clock running | at most 1 | uA |  |  | 0.549 |  | 0.451 | extraction | R1 | met |
-| Active power, whole macro with its sequencer as gates | at most 800 | uW | 269.8 |  |  |  | 530.2 | extraction | R1 | met |
+| Power-down supply current, whole macro with its clock running | at most 1 | uA |  |  | 0.6508 |  | 0.3492 | extraction | R1 | met |
+| Active power, whole macro with its sequencer as gates | at most 800 | uW | 273.5 |  |  |  | 526.5 | extraction | R1 | met |
 | Kicks after which READY is high and the line is back within 1 mV before the next one, of 10 | at least 10 | kicks | 10 |  |  |  | 0 | extraction | R1 | met |
 | Kicks after which READY is high and the line is back within 1 mV before the next one, of 10, every corner | at least 10 | kicks | 10 | 10 | 10 |  | 0 | extraction | R1 | met |
 | Beta-multiplier start-up to 95% of its final current, worse of a supply ramp and a PD release | at most 2 | us | 0.6214 | 1.103 | 0.6136 |  | 0.897 | extraction | R1 | met |
-| Real-number model against transistors on wake-up time, with parameters from the same corner's block runs | at most 15 | % |  |  |  |  |  |  | R1 | not measured, pending |
-| Failures of the self-checking wake-sequencer bench around the model | at most 0 | failures |  |  |  |  |  |  | R1 | not measured, pending |
-| Sequencer outputs still unknown after reset, in Icarus | at most 0 | outputs |  |  |  |  |  |  | R1 | not measured, pending |
-| Worst setup slack of the routed sequencer at 50 MHz, slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  |  |  | R1 | not measured, pending |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  |  |  | R1 | not measured, pending |
-| Violations left by the router in the routed sequencer | at most 0 | violations |  |  |  |  |  |  | R1 | not measured, pending |
-| Wake-up within 1 us | at most 1 | us | 0.392 | 0.43 | 0.413 |  | 0.57 | extraction | R1 | met, stretch |
+| Real-number model against transistors on wake-up time, with parameters from the same corner's block runs | at most 15 | % | 0.9639 | 2.661 | 0 |  | 12.34 | model | R1 | met |
+| Failures of the self-checking wake-sequencer bench around the model | at most 0 | failures | 0 |  |  |  | 0 | RTL | R1 | met |
+| Sequencer outputs still unknown after reset, in Icarus | at most 0 | outputs | 0 |  |  |  | 0 | RTL | R1 | met |
+| Worst setup slack of the routed sequencer at 50 MHz, slow and fast corners, 5% derate | at least 0 | ns | 18.27 |  |  |  | 18.27 | routed gates | R1 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 0.1238 |  |  |  | 0.1238 | routed gates | R1 | met |
+| Violations left by the router in the routed sequencer | at most 0 | violations | 0 |  |  |  | 0 | routed gates | R1 | met |
+| Wake-up within 1 us | at most 1 | us | 0.415 | 0.451 | 0.435 |  | 0.549 | extraction | R1 | met, stretch |
 | Line noise at 100 kHz, schematic .noise | at most 50 | nV/rtHz | 35.82 | 34.25 | 36.28 |  | 13.72 | extraction | R1 | met, stretch |
-| READY rises no earlier than LINE enters final +- 1 mV, both wakes of the macro bench | at least 0 | ns | 801 | 506 | 805 |  | 506 | extraction | R1 | met |
+| READY rises no earlier than LINE enters final +- 1 mV, both wakes of the macro bench | at least 0 | ns | 797 | 498 | 805 |  | 498 | extraction | R1 | met |
 | Least Vds - Vdsat of the amplifier devices that must stay saturated, operating point | at least 0 | mV | -58.3 | -43.73 | -77.72 |  | -77.72 | extraction | R1 | missed, pending |
-| Supply current of the sequencer's gate netlist in power-down with its clock running | at most 0.3 | uA |  |  | 0.1359 |  | 0.1641 | schematic | R1 | met |
+| Supply current of the sequencer's gate netlist in power-down with its clock running | at most 0.3 | uA |  |  | 0.235 |  | 0.06502 | schematic | R1 | met |
 | LINE against the 0.75 V tap 2 to 2.5 us after the warm wake of the standby bench, with the sequencer as transistors | at most 1 | mV |  |  |  |  |  |  | R1 | not measured, pending |
-| How far LINE leaves the band between its value at PD fall and its final value during the warm wake | at most 5 | mV | 2.51 | 3.905 | 3.993 |  | 1.007 | extraction | R1 | met |
-| n1 against its operating value just before rel_amp on the warm wake, after the output legs have closed | at most 5 | mV | 1.06 | 2.583 | 1.087 |  | 2.417 | extraction | R1 | met |
+| How far LINE leaves the band between its value at PD fall and its final value during the warm wake | at most 5 | mV | 2.593 | 3.971 | 4.032 |  | 0.9683 | extraction | R1 | met |
+| n1 against its operating value just before rel_amp on the warm wake, after the output legs have closed | at most 5 | mV | 0.8889 | 2.71 | 0.9201 |  | 2.29 | extraction | R1 | met |
 | Loop gain below 0 dB at every -180 degree crossing above fu, unity-gain follower into 100 pF | at least 6 | dB | 14.34 | 13.2 | 15.31 |  | 7.204 | extraction | R1 | met |
 | Doublet of the Cc1 branch over the unity-gain frequency, from AC injections at the operating point | at least 1 | fu | 2.521 | 2.425 | 2.627 |  | 1.425 | extraction | R1 | met |
 | Doublet of the Cc2 branch over the unity-gain frequency, from AC injections at the operating point | at least 1 | fu | 1.143 | 1.057 | 1.239 |  | 0.0571 | extraction | R1 | met |
-| READY rises no earlier than LINE enters final +- 1 mV on the first wake after a power-up with PD low | at least 0 | ns | 629 | 488 | 192 |  | 192 | extraction | R1 | met |
+| READY rises no earlier than LINE enters final +- 1 mV on the first wake after a power-up with PD low | at least 0 | ns | 583 | 500 | 192 |  | 192 | extraction | R1 | met |
 | Upper edge of the settle detector's window, LINE against TAP | at least 10, at most 40 | mV | 26.01 | 20.59 | 33.08 |  | 6.92 | schematic | R1 | met |
 | Lower edge of the settle detector's window, LINE against TAP | at least -40, at most -10 | mV | -26.04 | -21.83 | -31.85 |  | 8.147 | schematic | R1 | met |
 | Settle detector's answer to a 5 mV overdrive, slowest edge | at most 100 | ns | 51.18 | 54.69 | 49.67 |  | 45.31 | schematic | R1 | met |
@@ -69,9 +69,10 @@ Each figure is labelled by where it comes from: extraction means the amplifier c
 | Phase margin as a unity-gain follower into 100 pF at ff, 1.08 V, 85 C | at least 60 | deg |  |  |  | 64.39 (fast_hot vdd=1.08) | 4.391 | extraction | R1 | met |
 | DC open-loop gain at ff, 1.08 V, 85 C | at least 70 | dB |  |  |  | 74.35 (fast_hot vdd=1.08) | 4.345 | extraction | R1 | met |
 | DC open-loop gain at ss, 1.08 V, 85 C | at least 70 | dB |  |  |  | 77.18 (slow_cold temp=85) | 7.185 | extraction | R1 | met |
-| Warm wake to within 1 mV at ss, 1.32 V, -20 C | at most 2 | us |  |  |  | 0.419 (slow_cold vdd=1.32) | 1.581 | extraction | R1 | met |
-| READY no earlier than LINE within 1 mV, both wakes, at ss, 1.32 V, -20 C | at least 0 | ns |  |  |  | 758 (slow_cold vdd=1.32) | 758 | extraction | R1 | met |
+| Warm wake to within 1 mV at ss, 1.32 V, -20 C | at most 2 | us |  |  |  | 0.44 (slow_cold vdd=1.32) | 1.56 | extraction | R1 | met |
+| READY no earlier than LINE within 1 mV, both wakes, at ss, 1.32 V, -20 C | at least 0 | ns |  |  |  | 768 (slow_cold vdd=1.32) | 768 | extraction | R1 | met |
 | Bias start-up at ss, 1.32 V, -20 C | at most 2 | us |  |  |  | 0.9218 (slow_cold vdd=1.32) | 1.078 | extraction | R1 | met |
+| READY no earlier than LINE within 1 mV after 1 ms of power-down, real-number model | at least 0 | ns |  |  | 871 |  | 871 | model | R1 | met |
 
 ### Drawn amplifier core
 
@@ -111,8 +112,8 @@ These plots come from run R3 at the typical corner, from the data that the macro
 
 | Run | Contents | Commit | Command |
 |---|---|---|---|
-| R1 | results of the macro | 44d233c | signoff run signoff/sulva.toml, in make check of .ci/run on a clean clone |
-| R2 | drawn core | 44d233c | signoff run signoff/sulva_ota.toml, in make check of .ci/run on a clean clone |
-| R3 | waveforms | dbdd7fe | signoff sim signoff/sulva.toml macro --corner typical, then loop --corner typical,slow_cold,fast_hot, then offset --corner typical --samples 30 |
+| R1 | results of the macro | 9b595d0 | signoff run signoff/sulva.toml |
+| R2 | drawn core | 9b595d0 | signoff run signoff/sulva_ota.toml |
+| R3 | waveforms | 9b595d0 | signoff run signoff/sulva.toml |
 
 The pictures of the layout and the schematics are made from the sources of the commit that holds this file.
