@@ -229,7 +229,9 @@ power-up with PD low             the wake starts on the ramp, READY on a valid l
 ================================ ===================================================================
 
 The typical fit runs every case. The fast_hot fit (44 nA of leakage) runs the power-up start again, so
-that the 1 ms power-down moves the line by about 0.4 V. The seeds are fixed (7).
+that the 1 ms power-down moves the line by about 0.4 V. Both are the first fits of the model bench,
+made before it fitted a wake of its own, and they are kept fixed in the testbench, which checks the
+sequencer around the model rather than the fit. The seeds are fixed (7).
 
 A sequencer with READY decoded one step early, at the start of the amp step, was checked by hand: in
 a scratch copy of ``rtl/sulva_seq.sv`` the READY gate took amp_or_ready instead of low_bits_clear, and

@@ -5,7 +5,8 @@
 // is the RTL itself on the kit's cells. bias_fault stops the bias core from outside, for the
 // benches that test a loss of bias.
 module sulva_model #(
-    // defaults: the model bench's fit at typical
+    // defaults: the first model bench fit at typical, before the fit had a wake of its own;
+    // runs/model.log holds the current one, which the model bench passes in full
     parameter real DC_GAIN_DB = 96.23,
     parameter real FU_MHZ = 2.698,
     parameter real SLEW_UP_V_PER_US = 0.661,

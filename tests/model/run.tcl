@@ -28,7 +28,7 @@ if {[llength $models] == 0} {
 }
 
 # parameter sets
-# The typical fit runs every start. The fast_hot fit, whose line leaks 44 nA, runs the
+# The first typical fit runs every start. The first fast_hot fit, whose line leaks 44 nA, runs the
 # power-up start again, so that its 1 ms power-down droops the line by about 0.4 V.
 set fits {
     typical {ramp power_down pd_low} {}

@@ -2,7 +2,7 @@
 
 // Self-checking testbench of the SULVA model with its RTL sequencer
 module tb_sulva_model #(
-    // defaults: the model bench's fit at typical
+    // defaults: the first model bench fit at typical, kept fixed for the testbench
     parameter real VDD_V = 1.2,
     parameter real DC_GAIN_DB = 96.23,
     parameter real FU_MHZ = 2.698,
