@@ -86,7 +86,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
 Review of the first whole circuit
 ---------------------------------
 
-The first whole circuit (every block as transistors, the RTL sequencer in d_cosim) was then run at its three corners, at the crossings and in mismatch, and its waveforms were read node by node at slow_cold. The findings below were measured on that circuit, except C12 to C16, which came from a further reading of the revised plan by hand arithmetic, and C17 and C18, which came from the extracted core once it was drawn. The covering runs are named as they stand in this version.
+The first whole circuit (every block as transistors, the RTL sequencer in d_cosim) was then run at its three corners, at the crossings and in mismatch, and its waveforms were read node by node at slow_cold. The findings below were measured on that circuit, except C12 to C16, which came from a further reading of the revised plan by hand arithmetic, and C17 to C19, which came from the extracted core once it was drawn. The covering runs are named as they stand in this version.
 
 .. list-table::
    :header-rows: 1
@@ -181,9 +181,14 @@ The first whole circuit (every block as transistors, the RTL sequencer in d_cosi
      - On the extracted core the wiring on the stage-1 mirror gate g1 and on the stage-2 mirror brings the Cc1 inner-loop pole pair down to 10 to 13 MHz. With the rule's Rc1 the loop gain rose over 0 dB there (gain margin -11.5 dB at slow_cold), and with less than about 9 dB of margin the cold wake at slow_cold rang at 8 MHz inside the settle window, so READY rose 2.4 us early.
      - high
      - Rc1, Cc1 and Cc2 sized on the extracted loop, g1, d1, fbl and fbr on local risers next to their devices (g1 from 128 to 51 fF), and the loop measure reads the phase margin at every fall through 0 dB.
-     - loop bench on the extracted core, gain_margin at every corner (13.2 dB least); macro bench, ready_margin at slow_cold; known-answer cases measure_loop_rhp_pair and measure_loop_notch_first
+     - loop bench on the extracted core, gain_margin at every corner (12.8 dB least); macro bench, ready_margin at slow_cold; known-answer cases measure_loop_rhp_pair and measure_loop_notch_first
    * - C18
      - The drawn hold stack's middle node h2 carried 56 fF of wiring and sat beside n2, and REL and RELB ran beside n1 and n2, so the warm-wake excursion on the extracted core read 18 mV against 2 mV on the schematic.
      - high
      - h2 is filled from d2 at out_en (MH2D and MH2T on OUTENB), its tracks lie beside the rail and held bias lines, and the control lines run at the top of each channel.
      - macro bench on the extracted core, wake_excursion and n1_at_out_en at every corner
+   * - C19
+     - The first wake after power-up rang up to 3 us at slow_cold and READY rose early in mismatch samples, because the PMOS hold stack cuts n2 from d2 below 0.6 V.
+     - high
+     - An NMOS stack beside it.
+     - first_wake bench rows, 30 samples

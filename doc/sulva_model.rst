@@ -97,9 +97,12 @@ The fit itself is ``tools/model_fit.tcl``. From the wake run's trace it reads, o
 * entry_step_mv, the rest of the change from PD rise to the middle of the power-down;
 * settle_kick_mv and leg_step_mv, the change of LINE from en_settle to out_en (less leakage) and from
   out_en to rel_amp;
-* held_step_mv (D) and held_ns (tau_held), by least squares over 800 ns after rel_amp on a 1 ns grid.
-  The response is linear in D, so only tau_held is searched (121 values from 5 ns to 2 us), and
-  held_rms_mv is what remains.
+* held_step_mv (D) and held_ns (tau_held). For each of 121 time constants from 5 ns to 2 us, D is
+  the size that gives the model the largest excursion that the recovery after rel_amp shows beyond
+  the pole's own decay, and the time constant kept is the one whose shape fits 800 ns of the
+  recovery best on a 1 ns grid. held_rms_mv is what remains. The largest excursion decides when
+  LINE last enters the 1 mV band, and a least-squares D averaged it away where the recovery rings
+  (note on the held state).
 
 The slew rate is the mean rate between 20% and 80% of each step. That is the rate which sets when a
 large recovery ends, and it reads two to three times lower than the peak rate over a few ns.
@@ -128,34 +131,35 @@ the other blocks, and the model figures are from Icarus with that corner's fit.
 ================================== ======== ========= ========
 Figure                             typical  slow_cold fast_hot
 ================================== ======== ========= ========
-warm wake, transistors (us)        0.415    0.451     0.435
-warm wake, model (us)              0.411    0.439     0.435
-wake_error_pct (%)                 0.96     2.66      0.00
+warm wake, transistors (us)        0.414    0.453     0.435
+warm wake, model (us)              0.417    0.470     0.435
+wake_error_pct (%)                 0.72     3.75      0.00
 PD fall to rel_amp, transistors    290.9    310.9     290.9
 PD fall to rel_amp, model (ns)     290      310       290
-READY margin, model (ns)           840      852       816
+READY margin, model (ns)           834      821       816
 dc_gain_db                         96.2     100.5     90.0
 fu_mhz                             2.70     2.12      3.44
-slew up / down (V/us)              0.66/0.59 0.47/0.38 1.06/0.91
+slew up / down (V/us)              0.66/0.59 0.47/0.38 1.06/0.92
 leak_na                            0.71     0.57      43.7
-droop over the fitted 10 us (mV)   0.83     0.70      5.09
-droop over 20 us, model (mV)       0.90     0.76      9.46
-entry_step_mv                      0.75     0.64      0.72
-settle_kick_mv                     -0.55    -0.48     -0.47
-leg_step_mv                        3.41     3.57      3.26
-held_step_mv / held_ns             -8.6/41  -9.8/43   -11.8/45
-held_rms_mv                        0.37     0.67      0.47
+droop over the fitted 10 us (mV)   0.87     0.75      5.13
+droop over 20 us, model (mV)       0.94     0.81      9.50
+entry_step_mv                      0.80     0.70      0.76
+settle_kick_mv                     -0.53    -0.46     -0.45
+leg_step_mv                        2.86     3.03      2.78
+held_step_mv / held_ns             -11.2/33 -19.6/29  -13.6/41
+held_rms_mv                        0.38     0.86      0.47
 por_v                              0.83     1.04      0.66
 bias_ok_ns (warm / cold)           74/74    95/94     62/62
 window (mV)                        +26/-26  +21/-22   +33/-32
 settle entry / leave delay (ns)    34/51    43/55     30/50
-CPU time of the bench (s)          336      344       334
+CPU time of the bench (s)          458      491       530
 ================================== ======== ========= ========
 
 The limit is 15 % at every corner (the specification's model agreement row). When the held-state
 pair was fitted to the compared wake itself, the errors read 0.51, 1.40 and 8.96 %; fast_hot was
 then worst, because its loop comes back from the held state faster than one pole can, and the pair
-fitted to one wake overshot there (note on the held state).
+fitted to one wake overshot there. A least-squares D on the fitted wake read 26.49 % at slow_cold
+once the NMOS hold stack was in (note on the held state).
 
 Long sleep
 ----------
@@ -167,9 +171,9 @@ least 0 at fast_hot, where the line leaks most.
 =============================== ======= ========= ========
 Figure (model, 1 ms of PD)      typical slow_cold fast_hot
 =============================== ======= ========= ========
-long_sleep_droop_mv             7.9     6.3       437.7
-long_sleep_wake_us              0.358   0.384     0.900
-long_sleep_ready_margin_ns      893     907       871
+long_sleep_droop_mv             7.9     6.4       437.7
+long_sleep_wake_us              0.347   0.353     0.898
+long_sleep_ready_margin_ns      904     938       873
 =============================== ======= ========= ========
 
 At fast_hot the line drifts up by 0.44 V in 1 ms, out of the detector window, and the wake slews
@@ -178,10 +182,10 @@ last 5 us of the fitted 10 us power-down near 0.75 V.
 
 The same wake was run once on transistors at fast_hot with ``make long_sleep`` (extracted core, the
 RTL in d_cosim, the clock held low from 10 us to 2 us before the wake, recorded in
-``runs/long_sleep.log``). LINE drifted up by 372.6 mV, the wake took 0.633 us and READY rose 898 ns
+``runs/long_sleep.log``). LINE drifted up by 372.6 mV, the wake took 0.632 us and READY rose 899 ns
 after LINE was valid. The model's constant leakage overstates the drift by 17 %, because the real
 leakage falls as LINE rises towards VDD, and its slew-limited return is slower than the transistors'
-(0.900 against 0.633 us). READY is truthful in both.
+(0.898 against 0.632 us). READY is truthful in both.
 
 Tests of the fit
 ----------------

@@ -26,8 +26,8 @@ Row    Well                    Contents
 L1     substrate               M1B and M2B (bottom segments of the pair), ABBA ABBA, dummies
 L2     substrate               M1T and M2T (top segments of the pair), ABBA ABBA, dummies
 L3     substrate               MT1, MT1C, MR, MRC, MRS, MRQ, M7, M8, MS78, M11, MCN1
-L4     substrate               MH1, MH1D, MHL, MHLD, MHR, MTA, MTB, MH2T, MEN1, MEN2, MIN, MJN, MKN,
-                               MGN1, MGN2, MGNO, Rc1, Rc2
+L4     substrate               MH1, MH1D, MHL, MHLD, MHR, MTA, MTB, MH2T, MH2ND, MH2N, MH2NT, MH2NX,
+                               MEN1, MEN2, MIN, MJN, MKN, MGN1, MGN2, MGNO, Rc1, Rc2
 L5     NWell on VDD            M3T and M4T between dummies, MRT, MRSP, MRQP, MCN2, one MT2 unit
 L6     NWell on VDD            M4B and M3B between dummies, MRB, MH2, MH2D, MH2X, MTAP, MTBP, one MT2 unit
 L7     NWell on VDD            M10T (3 units of 9 fingers), MSP, MEP1, MEP2, MIP, MJP, MKP, MGNT,
@@ -39,13 +39,13 @@ R3     (MIM)                   Cnr, 46 um x 28.2 um
 R4     NWell on tail2          M5 and M6 interdigitated, ABABABAB, dummies
 ====== ======================= ==========================================================================
 
-The pair segments keep their common centroid in each of their two rows. The load is crossed over rows L5 and L6 (M3T under M4B, M4T under M3B), so that each side of the mirror has its centroid at the middle of the pair of rows. Dummies copy their neighbour's geometry and have gate, source and drain tied to the row's well net (VSS, VDD or tail2), so that LVS drops them as shorted devices. The schematic's own dummies (MH1D, MH2X, MHLD) and the cancellers (MCN1, MCN2) are ordinary devices here and are drawn where their nets are.
+The pair segments keep their common centroid in each of their two rows. The load is crossed over rows L5 and L6 (M3T under M4B, M4T under M3B), so that each side of the mirror has its centroid at the middle of the pair of rows. Dummies copy their neighbour's geometry and have gate, source and drain tied to the row's well net (VSS, VDD or tail2), so that LVS drops them as shorted devices. The schematic's own dummies (MH1D, MH2X, MH2NX, MHLD) and the cancellers (MCN1, MCN2) are ordinary devices here and are drawn where their nets are.
 
 Row R4 sits above the capacitors, and the capacitors are drawn 46 um wide, so that the column is about as tall as the rows beside it. With square capacitors of the current values the core came to 26,796 um2, and with all rows on the left to 28,437 um2 (see the design notes on the area of the redrawn core and on the extracted macro).
 
 Each unit has its sources strapped on Metal1 below the diffusion and its drains and gate brought up to a via row above the gate bar. Every terminal then rises on Metal2 to a Metal3 track of its net in the channel above its row. A net that leaves its row, a port or a MIM plate runs along its track to a Metal4 riser in the bank, rightwards from the left column. The tracks of row R4 share their heights with those of the top rows on the left, so they cross the bank on Metal5 instead and drop onto their risers through a Via4 (see the design note on the Metal3 spacing in the riser bank).
 
-Three lists in the script set where the sensitive nets run. The tracks of h2 (the middle node of the MH2 stack), of the held bias lines VBP and VBNC and of the stage-2 mirror gate g2 come first above the rail (track_first), and the stage-2 output d2 and the control lines ENABLE, OUTEN, OUTENB, REL and RELB come last (track_last), so the held nodes n1 and n2 have no control line beside them. g1, d1, fbl and fbr rise on their own Metal4 risers just right of their devices (local_risers), 1.5 um apart, instead of running to the bank. This keeps the stage-1 mirror gate g1 at 51 fF of wiring, against 128 fF with a bank riser, which sets the gain margin of the Cc1 inner loop (note on the extracted macro). The MIM bottom plates (Metal5) are reached on Metal5 and the top plates on TopMetal1 through a TopVia1 beside the riser. Every NMOS row has a p+ substrate tie along its full length, tied to VSS, and every PMOS row an n+ tie to its well net. The own rule script finds no point of an N+ area more than 11.6 um from a tie.
+Three lists in the script set where the sensitive nets run. The tracks of h2 and hn (the middle nodes of the MH2 stack and of the NMOS stack beside it), of the held bias lines VBP and VBNC and of the stage-2 mirror gate g2 come first above the rail (track_first), and the stage-2 output d2 and the control lines ENABLE, OUTEN, OUTENB, REL and RELB come last (track_last), so the held nodes n1 and n2 have no control line beside them. g1, d1, fbl and fbr rise on their own Metal4 risers just right of their devices (local_risers), 1.5 um apart, instead of running to the bank. This keeps the stage-1 mirror gate g1 at 51 fF of wiring, against 128 fF with a bank riser, which sets the gain margin of the Cc1 inner loop (note on the extracted macro). The MIM bottom plates (Metal5) are reached on Metal5 and the top plates on TopMetal1 through a TopVia1 beside the riser. Every NMOS row has a p+ substrate tie along its full length, tied to VSS, and every PMOS row an n+ tie to its well net. The own rule script finds no point of an N+ area more than 11.6 um from a tie.
 
 The rppd and cap_cmim cells come from layout/pcells.py, which KLayout runs from inside the Magic script with the sizes of the table. Magic reads them with ``gds readonly true``, so the GDS keeps the kit's layers, including the EXTBlock that Magic's own rppd would lack.
 
@@ -65,8 +65,8 @@ OUT    riser, Cc2 bottom plate and the leg switches
 VBN    riser, gates of MT1 and MR
 VBNC   riser, source of MGN1
 VBP    riser, gate of MT2
-OUTEN  riser, gates of MEP2 and MEN2
-OUTENB riser, gates of MSP, MSN, MH2D and MH2T
+OUTEN  riser, gates of MEP2, MEN2 and MH2ND
+OUTENB riser, gates of MSP, MSN, MH2D, MH2T and MH2NT
 REL    riser
 RELB   riser
 ENABLE riser, gates of MEP1 and MEN1
@@ -101,8 +101,8 @@ Check                                   Result
 ======================================= ==============================
 KLayout DRC, kit deck                   0 errors (density and antenna rules not run)
 LVS, netgen                             match, 13 ports
-Area                                    22,925 um2 (146.5 um x 156.5 um)
-Wiring capacitance, extracted           1,600.8 fF (capacitance only)
+Area                                    22,921 um2 (146.5 um x 156.5 um)
+Wiring capacitance, extracted           1,635.2 fF (capacitance only)
 LU.b, own script                        0 violations, largest distance 11.6 um
 Wide-metal spacing, own script          0 violations
 ======================================= ==============================
@@ -113,10 +113,10 @@ The loop bench (unity-gain follower into 102 pF) was run with ``signoff sim sign
 Corner           DC gain (dB)      fu (MHz)          Phase margin (deg)   Gain margin (dB)
                  extr. / schem.    extr. / schem.    extr. / schem.       extr. / schem.
 ================ ================= ================= ==================== ================
-typical          96.2 / 96.1       2.70 / 2.69       72.5 / 71.3          14.3 / 24.3
-slow_cold        100.5 / 100.4     2.12 / 2.12       77.6 / 76.4          13.2 / 24.5
-fast_hot         90.0 / 89.6       3.44 / 3.41       64.3 / 63.1          15.3 / 24.1
-ff, 1.08 V, 85 C 74.3 / 74.3       3.08 / 3.05       64.4 / 64.3          14.7 / 20.7
+typical          96.2 / 96.1       2.70 / 2.69       72.5 / 71.3          14.0 / 23.9
+slow_cold        100.5 / 100.4     2.12 / 2.12       77.6 / 76.4          12.8 / 24.2
+fast_hot         90.0 / 89.6       3.44 / 3.41       64.4 / 63.1          15.1 / 23.8
+ff, 1.08 V, 85 C 74.3 / 74.3       3.09 / 3.05       64.3 / 64.3          14.4 / 20.4
 ================ ================= ================= ==================== ================
 
 The extraction adds about a degree of phase margin and takes 6 to 11 dB of gain margin, all of it in the Cc1 inner loop. The compensation was sized on the extracted core for that reason (design note of sulva_ota, section On the drawn core). The table gives the total capacitance of each sensitive node to all other nets in build/extracted/sulva_ota.spice, and the largest parts of it.
@@ -124,16 +124,17 @@ The extraction adds about a degree of phase margin and takes 6 to 11 dB of gain 
 ====== ========== ======================================================
 Node   Extracted  Largest couplings (fF)
 ====== ========== ======================================================
-n1     193.8 fF   VDD 29.9, nrep 26.3, m10 22.8, g2 20.3, n2 20.1
-g2     98.2 fF    n1 20.3, d2 17.9, VSS 10.9, gmid 9.0, tail2 9.0
-d2     91.6 fF    g2 17.9, tail2 10.9, nrep 9.8, OUTENB 9.3, ENABLE 7.9
-n2     90.0 fF    n1 20.1, tail2 17.7, mrep 10.4, nrd 9.2, VSS 6.6
-OUT    99.2 fF    VSS 38.1, x10 10.1, x11 9.1, OUTEN 8.7, m10 6.9
-fbr    61.1 fF    tail1 15.3, d1 11.5, VSS 10.0, INP 6.3, INN 5.0
-fbl    57.0 fF    g1 12.5, tail1 12.3, VSS 8.4, INN 7.4, d1 5.2
-g1     51.2 fF    fbl 12.5, d1 8.7, VSS 5.5, VDD 4.9, INN 4.4
-d1     49.2 fF    fbr 11.5, g1 8.7, fbl 5.2, VSS 4.9, n1 4.7
-h2     49.3 fF    VSS 11.9, VDD 9.8, VBP 7.7, VBNC 6.8, gmid 4.9
+n1     194.6 fF   VDD 29.9, nrep 26.2, m10 22.8, n2 20.9, g2 20.3
+g2     97.7 fF    n1 20.3, d2 18.0, VSS 10.9, tail2 9.0, gmid 9.0
+d2     96.2 fF    g2 18.0, tail2 10.9, nrep 9.8, OUTENB 9.4, VSS 8.6
+n2     110.2 fF   n1 20.9, tail2 17.7, mrep 10.4, VDD 10.1, nrd 9.5
+OUT    99.4 fF    VSS 38.2, x10 10.1, x11 9.1, OUTEN 8.7, m10 6.9
+fbr    61.2 fF    tail1 15.3, d1 11.5, VSS 10.0, INP 6.3, INN 5.0
+fbl    57.2 fF    g1 12.5, tail1 12.3, VSS 8.3, INN 7.4, d1 5.3
+g1     51.4 fF    fbl 12.5, d1 8.9, VSS 5.6, VDD 4.9, INN 4.4
+d1     49.7 fF    fbr 11.5, g1 8.9, fbl 5.3, VSS 4.9, n1 4.8
+h2     45.3 fF    VSS 12.1, VDD 9.8, VBP 7.7, gmid 4.9, VBNC 1.7
+hn     8.6 fF     OUTENB 1.4, d2 1.3, n2 1.2, VDD 1.2, RELB 1.0
 ====== ========== ======================================================
 
 The first drawing, with every track running to the bank in the order of first use, had 128 fF on g1, 56 fF on h2 (11.9 fF of it to n2), 20 fF from REL to n1 and 9 fF from RELB to n2. Those couplings raised the warm-wake excursion to 18 mV and made the cold wake ring at slow_cold. The note on the extracted macro gives the runs.

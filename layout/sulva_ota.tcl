@@ -41,6 +41,10 @@ set devices {
     MH2D  pmos  4    0.13  1   {h2 OUTENB d2}
     MH2T  nmos  0.3  0.13  1   {h2 OUTENB VSS}
     MH2X  pmos  2    0.13  1   {n2 REL n2}
+    MH2N  nmos  4    0.13  1   {n2 REL hn}
+    MH2ND nmos  4    0.13  1   {hn OUTEN d2}
+    MH2NT nmos  0.3  0.13  1   {VDD OUTENB hn}
+    MH2NX nmos  2    0.13  1   {n2 RELB n2}
     MCN2  pmos  2.5  2     1   {VDD n2 VDD}
     MCN1  nmos  1.4  1.4   1   {VSS n1 VSS}
     MHL   nmos  4    0.3   1   {fbl REL c1b}
@@ -82,7 +86,7 @@ set rows {
     nmos VSS {dummy:M1B M1B M2B M2B M1B M1B M2B M2B M1B dummy:M1B}
     nmos VSS {dummy:M1T M1T M2T M2T M1T M1T M2T M2T M1T dummy:M1T}
     nmos VSS {MT1 MT1C MR MRC MRS MRQ M7 M8 MS78 M11 MCN1}
-    nmos VSS {MH1 MH1D MHL MHLD MHR MTA MTB MH2T MEN1 MEN2 MIN MJN MKN MGN1 MGN2 MGNO RC1 RC2}
+    nmos VSS {MH1 MH1D MHL MHLD MHR MTA MTB MH2T MH2ND MH2N MH2NT MH2NX MEN1 MEN2 MIN MJN MKN MGN1 MGN2 MGNO RC1 RC2}
     pmos VDD {dummy:M3T M3T M4T dummy:M3T MRT MRSP MRQP MCN2 MT2}
     pmos VDD {dummy:M4B M4B M3B dummy:M4B MRB MH2 MH2D MH2X MTAP MTBP MT2}
     pmos VDD {M10T M10T M10T MSP MSP MEP1 MEP2 MIP MJP MKP MGNT MT2}
@@ -94,11 +98,12 @@ set rows_right {
     pmos tail2 {dummy:M5 M5 M6 M5 M6 M5 M6 M5 M6 dummy:M6}
 }
 
-# The MH2 stack's mid node h2 sits at VSS in power-down and is filled from d2 at
-# out_en, so its tracks lie between the rail and a held bias line, where its
-# swing couples no charge into n2 or d2. g2 follows, so that it is kept apart
+# The mid nodes of the MH2 stack (h2, at VSS in power-down) and of the NMOS stack
+# beside it (hn, near VDD) are filled from d2 at out_en, so their tracks lie
+# between the rail and a held bias line, where their swing couples no charge into
+# n2 or d2. g2 follows, so that it is kept apart
 # from d2, which goes last.
-set track_first {h2 VBP VBNC g2}
+set track_first {h2 hn VBP VBNC g2}
 
 # The control lines swing the full supply at every power-down and wake, so their
 # tracks are kept together at the top of each channel, away from n1 and n2.

@@ -172,6 +172,21 @@ proc model_fit::slew {trace} {
     return $result
 }
 
+# shape of the held state's excursion of LINE for a unit disturbance, and the time of its peak
+proc model_fit::held_shape {t held tau} {
+    if {abs($held - $tau) < 1e-3 * $tau} {
+        return [expr {$t / $tau * exp(-$t / $tau)}]
+    }
+    return [expr {$held / ($held - $tau) * (exp(-$t / $held) - exp(-$t / $tau))}]
+}
+
+proc model_fit::held_peak {held tau} {
+    if {abs($held - $tau) < 1e-3 * $tau} {
+        return $tau
+    }
+    return [expr {$held * $tau * log($held / $tau) / ($held - $tau)}]
+}
+
 # wake
 # The run has power-up with PD high, a cold wake, power-down and a warm wake, which is the
 # one fitted. Each switching event of that wake is read as a step of LINE, the sleep before
@@ -252,37 +267,31 @@ proc model_fit::wake {trace vdd fu_mhz dc_gain_db tap line_pf} {
 
     # held state
     # After rel_amp the follower is taken to chase final plus a disturbance D exp(-t/held),
-    # through its pole at fu. For each trial time constant the best D is linear, so only
-    # the time constant is searched, over 800 ns of the recovery on a 1 ns grid.
+    # through its pole at fu. The largest excursion of the recovery beyond what the pole alone
+    # gives sets the size of D for each trial time constant, because that excursion decides
+    # when LINE last enters the 1 mV band, and the time constant is the one that fits 800 ns
+    # of the recovery best on a 1 ns grid.
     set tau [expr {1.0 / (2.0 * $pi * $fu_mhz * 1e6)}]
     set error_start [expr {$line_rel - $final}]
     set span [expr {min(800e-9, $t_end - 200e-9 - $t_rel)}]
     set samples {}
+    set y_peak 0.0
     for {set k 1} {$k * 1e-9 <= $span} {incr k} {
         set t [expr {$k * 1e-9}]
         set error [expr {[value_at $trace v(line) [expr {$t_rel + $t}]] - $final}]
-        lappend samples $t [expr {$error - $error_start * exp(-$t / $tau)}]
+        set y [expr {$error - $error_start * exp(-$t / $tau)}]
+        lappend samples $t $y
+        if {abs($y) > abs($y_peak)} {
+            set y_peak $y
+        }
     }
     set best {}
     for {set j 0} {$j <= 120} {incr j} {
         set held [expr {5e-9 * pow(400.0, $j / 120.0)}]
-        set sum_yg 0.0
-        set sum_gg 0.0
-        set shapes {}
-        foreach {t y} $samples {
-            if {abs($held - $tau) < 1e-3 * $tau} {
-                set g [expr {$t / $tau * exp(-$t / $tau)}]
-            } else {
-                set g [expr {$held / ($held - $tau) * (exp(-$t / $held) - exp(-$t / $tau))}]
-            }
-            lappend shapes $g
-            set sum_yg [expr {$sum_yg + $y * $g}]
-            set sum_gg [expr {$sum_gg + $g * $g}]
-        }
-        set step [expr {$sum_gg > 0 ? $sum_yg / $sum_gg : 0.0}]
+        set step [expr {$y_peak / [model_fit::held_shape [model_fit::held_peak $held $tau] $held $tau]}]
         set residual 0.0
-        foreach {t y} $samples g $shapes {
-            set residual [expr {$residual + ($y - $step * $g) ** 2}]
+        foreach {t y} $samples {
+            set residual [expr {$residual + ($y - $step * [model_fit::held_shape $t $held $tau]) ** 2}]
         }
         if {$best eq "" || $residual < [lindex $best 0]} {
             set best [list $residual $step $held]

@@ -53,7 +53,13 @@ device MH2D pmos {1440 -260 3} {w=4u l=0.13u ng=1} {h2 OUTENB d2 VDD} {d2 at VDD
 device MH2  pmos {1560 -260 3} {w=4u l=0.13u ng=1} {n2 RELB h2 VDD}   {d2 to n2, in series with MH2D}
 device MH2T nmos {1480 -130}  {w=0.3u l=0.13u ng=1} {h2 OUTENB VSS VSS} {mid node to VSS, so MH2 is off hard}
 device MH2X pmos {1560 -400 3} {w=2u l=0.13u ng=1} {n2 REL n2 VDD}    {dummy for MH2 alone at rel_amp, sized on the wake}
-device MCN2 pmos {1600 80 0 1} {w=2.5u l=2u ng=1}  {VDD n2 VDD VDD}    {n2 hold, its gate current cancels M11}
+device MCN2 pmos {1600 170 0 1} {w=2.5u l=2u ng=1}  {VDD n2 VDD VDD}    {n2 hold, its gate current cancels M11}
+
+# NMOS stack beside MH2D and MH2, so d2 reaches n2 below the PMOS threshold
+device MH2ND nmos {1420 40 1}  {w=4u l=0.13u ng=1} {hn OUTEN d2 VSS}  {hn filled from d2 at out_en}
+device MH2N  nmos {1580 40 1}  {w=4u l=0.13u ng=1} {n2 REL hn VSS}    {conducts where the PMOS pair is off, so n2 follows d2 down}
+device MH2NT nmos {1500 90 2}  {w=0.3u l=0.13u ng=1} {VDD OUTENB hn VSS} {hn near VDD in power-down, MH2N off hard}
+device MH2NX nmos {1660 -60}   {w=2u l=0.13u ng=1} {n2 RELB n2 VSS}   {half-size dummy, takes back the MH2N charge}
 
 # stage 3, class AB, and the output legs
 device M10T pmos {1800 -450}  {w=162u l=0.5u ng=27} {m10 n1 VDD VDD}  {54 load halves}
@@ -160,7 +166,12 @@ wire MH2D.D MH2.S
 wire {1500 -280} MH2T.D
 wire MH2.D {1700 -280} {1700 20} M11.G
 wire MH2X.D {1620 -420} {1620 -280}
-wire MCN2.G {1700 80} {1700 20}
+wire MCN2.G {1700 170} {1700 60}
+wire MH2ND.S {1390 -280}
+wire MH2ND.D MH2N.S
+wire MH2N.D {1700 60} {1700 20}
+wire MH2NX.D {1700 -90}
+wire MH2NX.S {1700 -30}
 
 # stage 3 and the legs
 wire M10T.G M10B.G
@@ -208,6 +219,7 @@ note 1000 300 {current enable and cascode gating}
 # device order, so another order moves every offset sample
 order MT1 MT1C M1T M1B M2T M2B M3T M3B M4T M4B MR MRC MRT MRB MRS MRSP CNR MRQ MRQP MT2 M5 M6 M7 \
     M8 MS78 M10T M10B M11 MSP MSN CC1 RC1 CC2 RC2 MH1 MH1D MH2 MH2D MH2T MH2X MCN2 MCN1 MHL MHLD \
-    MHR MTA MTAP MTB MTBP MEP1 MEP2 MEN1 MEN2 MIP MIN MJP MJN MKP MKN MGN1 MGN2 MGNT MGNO
+    MHR MTA MTAP MTB MTBP MEP1 MEP2 MEN1 MEN2 MIP MIN MJP MJN MKP MKN MGN1 MGN2 MGNT MGNO \
+    MH2N MH2ND MH2NT MH2NX
 
 write [file join $here sulva_ota.sch] "sulva_ota: three-stage class-AB op-amp with reverse-nested indirect compensation"

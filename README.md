@@ -67,9 +67,9 @@ The sign-off table of the last clean-clone CI run is runs/signoff.md, written fr
 | Sequencer bench failures and unknowns after reset (seq) | 0 and 0 | 0 and 0 | | met |
 | Routed sequencer: setup and hold slack, router violations (flow) | at least 0 ns, 0 | 18.27 ns, 0.124 ns, 0 | | met |
 
-The planted faults (two circuit slips, one of which moves fu, a parameter of the model, and one logic slip) are each caught in that run, and the layout fault of the drawn core in its own configuration. On the drawn core (signoff/sulva_ota.toml): DRC and LVS pass, the area is 22,925 um2 against its 25,000 um2 goal, and the extracted loop reads at least 13.2 dB of gain margin and 64.3 degrees of phase margin over the corners and at ff, 1.08 V. The compensation was sized on the extracted core, and Rc1 and Rc2 depart from the cancellation rule for that reason (design note of sulva_ota, section On the drawn core).
+The planted faults (two circuit slips, one of which moves fu, a parameter of the model, and one logic slip) are each caught in that run, and the layout fault of the drawn core in its own configuration. On the drawn core (signoff/sulva_ota.toml): DRC and LVS pass, the area is 22,921 um2 against its 25,000 um2 goal, and the extracted loop reads at least 12.8 dB of gain margin and 64.3 degrees of phase margin over the corners and at ff, 1.08 V. The compensation was sized on the extracted core, and Rc1 and Rc2 depart from the cancellation rule for that reason (design note of sulva_ota, section On the drawn core).
 
-A wake after 1 ms of power-down at fast_hot was run once on transistors (`make long_sleep`, runs/long_sleep.log): LINE drifts up by 373 mV through the leakage of the open output legs, so that wake is no longer a small-signal event, but it completes in 0.633 us and READY rises 898 ns after LINE is valid. The model reads 438 mV and 871 ns for the same case (design note of the model, section Long sleep). The other recorded runs outside CI are runs/model.log (`make model`), runs/pdsweep.log (`make pdsweep`, every PD pulse from 0.1 to 40 ns in both CLK halves gives either nothing or a full wake, at typical), runs/mc.log (`make mc`: 10 mismatch samples of the macro and the loop at slow_cold on the extracted core, the offset over 30; the least READY margin of the samples is 143 ns and the slowest warm wake 0.477 us), and runs/crossings.log (`make crossings` on the extracted core: every row is met at the crossings and with the passives against the transistors except headroom, which reads -93.7 mV at ff, 1.08 V, 85 C; the passives runs give warm wakes of 0.435 and 0.472 us and READY margins of 825 and 698 ns).
+A wake after 1 ms of power-down at fast_hot was run once on transistors (`make long_sleep`, runs/long_sleep.log): LINE drifts up by 373 mV through the leakage of the open output legs, so that wake is no longer a small-signal event, but it completes in 0.632 us and READY rises 899 ns after LINE is valid. The model reads 438 mV and 873 ns for the same case (design note of the model, section Long sleep). The other recorded runs outside CI are runs/model.log (`make model`), runs/pdsweep.log (`make pdsweep`, every PD pulse from 0.1 to 40 ns in both CLK halves gives either nothing or a full wake, at typical), runs/mc.log (`make mc`: 10 mismatch samples of the macro and the loop at slow_cold on the extracted core, the offset over 30; the least READY margin of the samples is 531 ns and the slowest warm wake 0.483 us), runs/crossings.log (`make crossings` on the extracted core: every row is met at the crossings and with the passives against the transistors except headroom, which reads -93.7 mV at ff, 1.08 V, 85 C and -74.4 mV at ss, 1.08 V, 85 C; the passives runs give warm wakes of 0.435 and 0.473 us and READY margins of 816 and 697 ns), and runs/corners.log (`make corners`, every bench at the three corners on the nominal models; there the standby bench ran out of its 40 minutes at typical and fast_hot, because the run shared the machine with the mismatch run, and stopped at slow_cold as it does in CI, so its figures are those of the CI run).
 
 What is still open is listed with its reason in signoff/pending, which CI prints: the headroom row (the stage-2 tail, three attempts recorded in doc/notes), the awake line at slow_cold (the standby bench stops with 'timestep too small' there, attempts in the note on the header time step), and the standby bench's CPU time of about 28 minutes a corner against the 6 minutes that the plan allows (design review C11).
 

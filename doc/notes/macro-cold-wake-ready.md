@@ -1,6 +1,6 @@
 # Macro: READY before the line is valid on the cold wake at slow_cold
 
-At slow_cold the first wake after power-up raises READY 1.44 us before LINE enters final +- 1 mV (ready_margin_ns = -1439; macro bench in `make corners`, schematic, runs/corners.log). On that wake every bias line and held node starts at 0 V: n1 is 376 mV and n2 583 mV away from their operating values when rel_amp closes, the amplifier slews LINE up from 6 mV, overshoots to 1.02 V and has not come back inside 1 mV when the fixed count of 75 cycles raises READY. In the same run the cold wake is valid 53 ns before READY at typical and 737 ns before at fast_hot, so the margin at typical is thin too.
+At slow_cold the first wake after power-up raises READY 1.44 us before LINE enters final +- 1 mV (ready_margin_ns = -1439; macro bench in `make corners` on the first cut, schematic). On that wake every bias line and held node starts at 0 V: n1 is 376 mV and n2 583 mV away from their operating values when rel_amp closes, the amplifier slews LINE up from 6 mV, overshoots to 1.02 V and has not come back inside 1 mV when the fixed count of 75 cycles raises READY. In the same run the cold wake is valid 53 ns before READY at typical and 737 ns before at fast_hot, so the margin at typical is thin too.
 
 **Cause.** The count after rel_amp is sized for a small-signal wake from held nodes. From discharged nodes the wake is a large-signal event: stage 2 and stage 3 sit at a rail while the line slews, and the recovery from the overshoot is slowest at slow_cold.
 
