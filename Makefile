@@ -15,7 +15,7 @@ LEAVES := build/xschem/sulva_ota.spice build/xschem/sulva_bias.spice build/xsche
 SEQ := build/seq/sulva_seq.v build/seq/sulva_seq.spice build/seq/sulva_seq.vvp
 DRAWN := build/layout/sulva_ota.gds build/layout/sulva_bias_sub.spice build/layout/sulva_settle_sub.spice
 
-.PHONY: all build sim corners crossings mc long_sleep model seq flow pdsweep test check signoff clean layout lvs pex rules picture schematics venv datasheet
+.PHONY: all build sim corners crossings mc long_sleep model seq flow pdsweep test check signoff clean layout lvs pex rules picture schematics venv datasheet offset_schematic
 all: build
 
 build: $(LEAVES) $(SEQ) $(DRAWN)
@@ -115,13 +115,25 @@ $(VENV_STAMP): tools/requirements.txt
 
 venv: $(VENV_STAMP)
 
-# datasheet from the last sign-off run; RUN, DRAWN_RUN and WAVES name other run folders
+# datasheet from the last sign-off run and the offset on the schematic; RUN, DRAWN_RUN, WAVES and
+# OFFSET_RUN name other run folders
 RUN ?= build/signoff/sulva
 DRAWN_RUN ?= build/signoff/sulva_ota
 WAVES ?= $(RUN)
+OFFSET_RUN ?= build/offset_schematic
 
 datasheet: $(VENV_STAMP) $(SCHEMATIC_PNG)
-	tclsh tools/datasheet.tcl $(RUN) $(DRAWN_RUN) $(WAVES)
+	tclsh tools/datasheet.tcl $(RUN) $(DRAWN_RUN) $(WAVES) $(OFFSET_RUN)
+
+# untrimmed offset on the schematic, the specification's condition for that row, over more samples
+# than the row's 30, because its limit is close
+OFFSET_SAMPLES := 1000
+
+offset_schematic: build
+	mkdir -p $(dir $(OFFSET_RUN))
+	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty)" \
+		"signoff sim $(CONFIG) offset --corner typical --samples $(OFFSET_SAMPLES) --schematic" > $(OFFSET_RUN).made_by.txt
+	signoff sim $(CONFIG) offset --corner typical --samples $(OFFSET_SAMPLES) --schematic --out $(OFFSET_RUN)
 
 # own measure of LU.b and the wide-metal spacing: its tests, then the drawn core
 rules: $(OTA_GDS)

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes doc/datasheet.md and its plots from a sign-off run: tclsh tools/datasheet.tcl ?RUN? ?DRAWN? ?WAVES?
+# Writes doc/datasheet.md and its plots from a sign-off run: tclsh tools/datasheet.tcl ?RUN? ?DRAWN? ?WAVES? ?OFFSET?
 
 package require json
 package require csv
@@ -7,11 +7,18 @@ package require csv
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-lassign $argv run drawn waves
+lassign $argv run drawn waves offset
 if {$run eq ""} { set run build/signoff/sulva }
 if {$drawn eq ""} { set drawn build/signoff/sulva_ota }
 if {$waves eq ""} { set waves $run }
-foreach name {run drawn waves} { set $name [string trimright [set $name] /] }
+if {$offset eq ""} { set offset build/offset_schematic }
+foreach name {run drawn waves offset} { set $name [string trimright [set $name] /] }
+
+# The offset row is given on the schematic, as the specification states it, from a run of its own.
+set offset_row offset_sigma
+
+# Wake rows that hold for a wake from a line and held nodes set by an earlier wake
+set warm_rows {wake wake_stretch wake_slow_high_supply}
 set python [expr {[info exists env(DATASHEET_PYTHON)] ? $env(DATASHEET_PYTHON) : "build/venv/bin/python"}]
 
 proc fail {message} {
@@ -71,6 +78,37 @@ proc table_rows {path} {
     }
     if {![llength $rows]} { fail "$path: no rows" }
     return $rows
+}
+
+# largest value of a printed figure over every run of a bench
+proc largest_printed {folder bench figure} {
+    set runs [glob -nocomplain -type d -directory $folder/spec/$bench *]
+    if {![llength $runs]} { fail "$folder: no runs of $bench" }
+    set largest ""
+    foreach run $runs {
+        set values [regexp -all -inline -line "^$figure = (\\S+)\$" [slurp $run/run.log]]
+        set value [lindex $values end]
+        if {![string is double -strict $value]} { fail "$run: no $figure" }
+        if {$largest eq "" || $value > $largest} { set largest $value }
+    }
+    return $largest
+}
+
+# least value of a row over its points
+proc least_value {values name folder} {
+    if {![dict exists $values $name]} { fail "$folder: no value of the row $name" }
+    set least ""
+    foreach point [dict get $values $name] {
+        set value [lindex $point 1]
+        if {$least eq "" || $value < $least} { set least $value }
+    }
+    return $least
+}
+
+# the one row of a run of a single bench
+proc only_row {rows folder} {
+    if {[llength $rows] != 1} { fail "$folder: [llength $rows] table rows, one expected" }
+    return [lindex $rows 0]
 }
 
 # values.csv: row to a list of where, value and unit
@@ -145,8 +183,14 @@ proc source_of {folder bench} {
 }
 
 proc results_table {folder benches tag kind} {
+    global offset offset_row warm_rows
     set rows [table_rows $folder/spec/table.md]
     set values [values_of $folder/spec/values.csv]
+    if {$kind eq "macro"} {
+        set offset_values [values_of $offset/spec/values.csv]
+        set offset_cells [only_row [table_rows $offset/spec/table.md] $offset]
+        if {![dict exists $offset_values $offset_row]} { fail "$offset: no value of $offset_row" }
+    }
     set names [dict keys $benches]
     if {[llength $names] != [llength $rows]} {
         fail "$folder: [llength $rows] table rows against [llength $names] rows in the configuration"
@@ -163,10 +207,22 @@ proc results_table {folder benches tag kind} {
         if {![dict exists $benches $name]} { fail "no bench for the row $name" }
         set bench [dict get $benches $name]
         check_worst $name $worst $values
+        set row_tag $tag
+        set row_values $values
+        if {$kind eq "macro" && $name eq $offset_row} {
+            if {[lindex $offset_cells 0] ne $about} { fail "$offset: its row is not $about" }
+            lassign $offset_cells about limit worst unit where least greatest state
+            check_worst $name $worst $offset_values
+            set row_tag R4
+            set row_values $offset_values
+        }
+        if {$kind eq "macro" && $name in $warm_rows} {
+            append about " (from a line and held nodes set by an earlier wake)"
+        }
         array unset corner
         set other {}
-        if {[dict exists $values $name]} {
-            foreach point [dict get $values $name] {
+        if {[dict exists $row_values $name]} {
+            foreach point [dict get $row_values $name] {
                 lassign $point at value
                 if {$at in {typical slow_cold fast_hot}} {
                     set corner($at) [number $value]
@@ -180,9 +236,10 @@ proc results_table {folder benches tag kind} {
             lappend cells [expr {[info exists corner($at)] ? $corner($at) : ""}]
         }
         set source [expr {$kind eq "drawn" ? "extraction" : [source_of $folder $bench]}]
+        if {$row_tag eq "R4"} { set source [source_of $offset $bench] }
         if {$least eq ""} { set source "" }
         append text "| $about | $limit | $unit | [join $cells { | }] | [join $other {, }] |"
-        append text " [margin $limit $least $greatest] | $source | $tag | [status $state [expr {$name in $pending}]] |\n"
+        append text " [margin $limit $least $greatest] | $source | $row_tag | [status $state [expr {$name in $pending}]] |\n"
     }
     return $text
 }
@@ -196,16 +253,18 @@ proc check_text {report check} {
 }
 
 # inputs
-foreach folder [list $run $drawn $waves] {
+foreach folder [list $run $drawn $waves $offset] {
     if {![file isdirectory $folder]} { fail "no run folder $folder" }
 }
 foreach {folder path} [list $run report.json $run spec/table.md $run spec/values.csv \
-        $drawn report.json $drawn spec/table.md $drawn spec/values.csv] {
+        $drawn report.json $drawn spec/table.md $drawn spec/values.csv \
+        $offset spec/table.md $offset spec/values.csv] {
     need $folder/$path
 }
 lassign [made_by $run] run_commit run_command
 lassign [made_by $drawn] drawn_commit drawn_command
 lassign [made_by $waves] waves_commit waves_command
+lassign [made_by $offset] offset_commit offset_command
 set benches [benches_of {signoff/sulva.limits.toml signoff/sulva.toml}]
 set drawn_benches [benches_of {signoff/sulva_ota.toml}]
 set run_report [json::json2dict [slurp $run/report.json]]
@@ -232,11 +291,24 @@ foreach line [split [slurp signoff/sulva.limits.toml] \n] {
 }
 if {[llength $corners] != 3} { fail "expected three corners in the limits, found [llength $corners]" }
 
+# first wake after power-up, over the mismatch samples of the run
+set run_values [values_of $run/spec/values.csv]
+set first_wake_us [largest_printed $run first_wake wake_first_us]
+set first_ready_ns [least_value $run_values first_wake_ready_margin $run]
+set first_samples [llength [dict get $run_values first_wake_ready_margin]]
+set first_wake_text "takes up to [number $first_wake_us] us at slow_cold over the $first_samples mismatch samples of run R1"
+if {$first_wake_us > 2.0} { append first_wake_text ", which is more than 2 us" }
+if {$first_ready_ns >= 0} {
+    set first_ready_text "On the first wake after power-up it rose at least [number $first_ready_ns] ns after LINE was valid in each of the $first_samples mismatch samples of run R1 at slow_cold."
+} else {
+    set first_ready_text "On the first wake after power-up it can rise before LINE is valid, by up to [number [expr {-$first_ready_ns}]] ns in the $first_samples mismatch samples of run R1 at slow_cold."
+}
+
 # plots, first into build so that a failure leaves doc/ as it was
 set plots build/datasheet
 file mkdir $plots
 if {![file executable $python]} { fail "no Python with matplotlib at $python (make venv)" }
-if {[catch {exec $python tools/datasheet_plots.py $waves/spec $plots 2>@ stderr} message]} {
+if {[catch {exec $python tools/datasheet_plots.py $waves/spec $plots $offset/spec 2>@ stderr} message]} {
     fail "plots: $message"
 }
 foreach plot {wake kick loop offset} { need $plots/datasheet_$plot.png }
@@ -247,8 +319,10 @@ append md "# SULVA datasheet\n\n"
 append md "SULVA is a duty-cycled reference buffer hard macro on IHP SG13G2. It copies a 0.75 V reference tap "
 append md "with up to 20 kOhm of source impedance onto the ADC reference line of a column-parallel image sensor, "
 append md "which carries 100 pF of wiring and decoupling. Between row readouts it sleeps with its output legs open, "
-append md "so the line keeps its charge and the amplifier's held nodes keep their voltages, and a wake settles "
-append md "the line to within 1 mV in well under the 2 us that the specification allows. The amplifier is a "
+append md "so the line keeps its charge and the amplifier's held nodes keep their voltages, and a wake from a line "
+append md "and held nodes set by an earlier wake settles the line to within 1 mV in well under the 2 us that the "
+append md "specification allows. The first wake after power-up starts from a discharged line and held nodes and "
+append md "$first_wake_text. The amplifier is a "
 append md "three-stage class-AB op-amp with reverse-nested indirect compensation, biased by a beta multiplier, "
 append md "and a small sequencer releases the holds in order and raises READY once a window detector sees the "
 append md "line settled.\n\n"
@@ -259,9 +333,9 @@ append md "| VDD | supply | VDD | analog and sequencer supply, 1.08 to 1.32 V |\
 append md "| VSS | ground | VDD | ground |\n"
 append md "| TAP | analog input | VDD | 0.75 V reference tap, source impedance up to 20 kOhm |\n"
 append md "| LINE | analog output | VDD | ADC reference line, 100 pF |\n"
-append md "| PD | logic input | VDD | power-down, active high, asynchronous to CLK |\n"
+append md "| PD | logic input | VDD | power-down, active high, asynchronous to CLK, held high until VDD is within 1.08 to 1.32 V |\n"
 append md "| CLK | logic input | VDD | 50 MHz, free-running while awake, stopped inside the macro in power-down |\n"
-append md "| READY | logic output | VDD | high once LINE has settled within 1 mV after a wake, low at PD or a loss of bias; kicks do not drop it |\n\n"
+append md "| READY | logic output | VDD | high once LINE has settled within 1 mV after a wake, low at PD or a loss of bias; kicks do not drop it. $first_ready_text |\n\n"
 append md "There is one supply domain, so no level shifters are needed.\n\n"
 
 append md "## Operating conditions\n\n"
@@ -286,6 +360,14 @@ append md "of the row against its limit, in the row's unit. Stretch rows gate no
 append md "stand in the project's pending list with their reasons. The run column refers to the table under Runs. "
 append md "Run R1 ended with the verdict SIGNOFF [dict get $run_report verdict], and run R2 with SIGNOFF [dict get $drawn_report verdict].\n\n"
 append md [results_table $run $benches R1 macro]
+set offset_point [lindex [dict get [values_of $offset/spec/values.csv] $offset_row] 0]
+if {![regexp {sigma of ([0-9]+) samples} [lindex $offset_point 0] -> offset_samples]} {
+    fail "$offset: no sample count in [lindex $offset_point 0]"
+}
+set offset_extracted [least_value $run_values $offset_row $run]
+append md "\nThe offset row comes from run R4, $offset_samples mismatch samples on the schematic, the "
+append md "specification's condition, and at [number [lindex $offset_point 1]] mV it sits close to the 3 mV limit. "
+append md "Run R1 judged the row over its 30 samples on the extracted core at [number $offset_extracted] mV.\n"
 append md "\n### Drawn amplifier core\n\n"
 append md "The drawn core is judged on its own (run R2). DRC: [check_text $drawn_report drc]. "
 append md "LVS: [check_text $drawn_report lvs]. Extraction: [check_text $drawn_report pex]. "
@@ -294,8 +376,8 @@ append md [results_table $drawn $drawn_benches R2 drawn]
 append md "\n"
 
 append md "## Waveforms\n\n"
-append md "These plots come from run R3 at the typical corner, from the data that the macro, loop and offset "
-append md "benches write into their run folders.\n\n"
+append md "These plots come from run R3 at the typical corner, from the data that the macro and loop benches "
+append md "write into their run folders, and the offset plot from run R4.\n\n"
 foreach {alt file} {
     "Warm wake of LINE and READY" datasheet_wake.png
     "Recovery from the first 2 pF kick" datasheet_kick.png
@@ -320,6 +402,7 @@ append md "| Run | Contents | Commit | Command |\n|---|---|---|---|\n"
 append md "| R1 | results of the macro | $run_commit | $run_command |\n"
 append md "| R2 | drawn core | $drawn_commit | $drawn_command |\n"
 append md "| R3 | waveforms | $waves_commit | $waves_command |\n"
+append md "| R4 | offset on the schematic | $offset_commit | $offset_command |\n"
 append md "\nThe pictures of the layout and the schematics are made from the sources of the commit that holds this file.\n"
 
 foreach plot {wake kick loop offset} {
@@ -328,4 +411,4 @@ foreach plot {wake kick loop offset} {
 set channel [open doc/datasheet.md w]
 puts -nonewline $channel $md
 close $channel
-puts "datasheet: wrote doc/datasheet.md from $run, $drawn and $waves"
+puts "datasheet: wrote doc/datasheet.md from $run, $drawn, $waves and $offset"

@@ -134,22 +134,23 @@ def offset(spec, out):
     axis.hist(values, bins=12, color="tab:blue", edgecolor="white")
     axis.set_xlabel("LINE - TAP (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Offset, {len(values)} mismatch samples at typical, sigma {sigma:.2f} mV",
-                   fontsize=10)
+    axis.set_title(f"Offset on the schematic, {len(values)} mismatch samples at typical, "
+                   f"sigma {sigma:.2f} mV", fontsize=10)
     axis.grid(alpha=0.3)
     save(figure, os.path.join(out, "datasheet_offset.png"))
 
 
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: datasheet_plots.py SPEC_FOLDER OUT_FOLDER")
-    spec, out = sys.argv[1:]
-    if not os.path.isdir(spec):
-        fail(f"no folder {spec}")
+    if len(sys.argv) != 4:
+        fail("usage: datasheet_plots.py SPEC_FOLDER OUT_FOLDER OFFSET_SPEC_FOLDER")
+    spec, out, offset_spec = sys.argv[1:]
+    for folder in (spec, offset_spec):
+        if not os.path.isdir(folder):
+            fail(f"no folder {folder}")
     wake(spec, out)
     kick(spec, out)
     loop(spec, out)
-    offset(spec, out)
+    offset(offset_spec, out)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # SULVA
 
-SULVA is a duty-cycled reference buffer hard macro on IHP SG13G2 for the column ADCs of an image sensor. It copies a 0.75 V reference tap with up to 20 kOhm of source impedance onto the ADC reference line, which carries 100 pF of wiring and decoupling. Between row readouts it sleeps. In power-down the output legs open, so the line keeps its own charge, and the amplifier's internal nodes and bias lines are held, so a wake is a short small-signal event. The macro runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices only.
+SULVA is a duty-cycled reference buffer hard macro on IHP SG13G2 for the column ADCs of an image sensor. It copies a 0.75 V reference tap with up to 20 kOhm of source impedance onto the ADC reference line, which carries 100 pF of wiring and decoupling. Between row readouts it sleeps. In power-down the output legs open, so the line keeps its own charge, and the amplifier's internal nodes and bias lines are held, so a wake from a line and held nodes set by an earlier wake is a short small-signal event. The first wake after power-up starts from a discharged line and held nodes and takes up to 2.06 us at slow_cold over 30 mismatch samples (first_wake bench), which is more than 2 us. The macro runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices only.
 
 The amplifier is a three-stage class-AB op-amp with reverse-nested indirect compensation. Stage 1 is a split-length NMOS pair with a split-length PMOS mirror load, and its low-impedance mid nodes (fbl, fbr) take both compensation currents, Cc1 with Rc1 from the stage-2 output and Cc2 with Rc2 from the line. A beta multiplier with a start-up leg biases it, the tail cascodes are gated, a hold network isolates the held nodes, and a small SystemVerilog sequencer releases the holds in order and raises READY.
 
@@ -28,9 +28,9 @@ The amplifier is a three-stage class-AB op-amp with reverse-nested indirect comp
 | VSS | ground | 0 V | |
 | TAP | analog input | 0.75 V | reference tap, source impedance up to 20 kOhm |
 | LINE | analog output | 0.75 V | ADC reference line, 100 pF |
-| PD | logic input | VDD | power-down, active high, asynchronous to CLK |
+| PD | logic input | VDD | power-down, active high, asynchronous to CLK, held high until VDD is within 1.08 to 1.32 V |
 | CLK | logic input | VDD | 50 MHz, free-running while awake; stopped inside the macro in power-down |
-| READY | logic output | VDD | rises once LINE has settled within 1 mV after a wake and stays high until PD or a loss of bias; kicks do not drop it |
+| READY | logic output | VDD | rises once LINE has settled within 1 mV after a wake and stays high until PD or a loss of bias; kicks do not drop it. On the first wake after power-up at slow_cold it rose at least 512 ns after LINE was valid in each of 30 mismatch samples |
 
 ## Results
 
@@ -43,17 +43,17 @@ The sign-off table of the last clean-clone CI run is runs/signoff.md, written fr
 | Gain margin (loop, project row) | at least 6 dB | 13.2 dB (slow_cold) | 13.2 to 15.3 dB | met |
 | Phase margin and gain at ff, 1.08 V, 85 C (loop) | 60 deg, 70 dB | 64.4 deg, 74.3 dB | | met |
 | Gain at ss, 1.08 V, 85 C (loop) | at least 70 dB | 77.2 dB | | met |
-| Warm wake, PD fall to LINE within 1 mV (macro) | at most 2 us, stretch 1 us | 0.451 us (slow_cold) | 0.415 to 0.451 us | met, stretch met |
+| Warm wake from a line and held nodes set by an earlier wake, PD fall to LINE within 1 mV (macro) | at most 2 us, stretch 1 us | 0.451 us (slow_cold) | 0.415 to 0.451 us | met, stretch met |
 | Warm wake at ss, 1.32 V, -20 C (macro) | at most 2 us | 0.440 us | | met |
 | Kick recovery (macro) | at most 300 ns | 225 ns (slow_cold) | 156 to 225 ns | met |
 | Kicks met (macro) | 10 of 10 | 10 | | met |
 | READY margin, cold and warm wakes (macro) | at least 0 ns | 498 ns (slow_cold) | 498 to 805 ns | met |
-| READY margin after a power-up with PD low (macro_pdlow) | at least 0 ns | 192 ns (fast_hot) | 192 to 583 ns | met |
+| READY margin after a 2 us power-up ramp with PD low and the tap held at 0.75 V (macro_pdlow) | at least 0 ns | 192 ns (fast_hot) | 192 to 583 ns | met |
 | LINE excursion on the warm wake (macro, project row) | at most 5 mV | 4.0 mV (fast_hot) | 2.6 to 4.0 mV | met |
 | n1 at out_en (macro, project row) | at most 5 mV | 2.7 mV (slow_cold) | 0.9 to 2.7 mV | met |
 | Doublets over fu, Cc1 and Cc2 (doublet, project rows) | above 1.0 | 2.42 and 1.06 (slow_cold) | | met |
 | Least saturation margin (headroom, project row) | at least 0 mV | -77.7 mV (fast_hot) | -77.7 to -43.7 mV | missed by the stage-2 tail (pending) |
-| Offset sigma, 30 samples at typical (offset) | at most 3 mV | 1.68 mV | | met |
+| Offset sigma at typical, schematic mismatch (offset) | at most 3 mV | 2.90 mV over 1,000 samples on the schematic (`make offset_schematic`), close to the limit | | met |
 | Line noise at 100 kHz (noise) | at most 50 nV/rtHz, stretch | 36.3 (fast_hot) | 34.2 to 36.3 | met |
 | Bias start-up (startup) | at most 2 us | 1.10 us (slow_cold) | 0.61 to 1.10 us | met |
 | Settle window edges (settle) | 10 to 40 mV each side | +33.1 / -31.9 mV (fast_hot) | | met |
