@@ -75,8 +75,8 @@ EN_SETTLE is a flop of its own, set on entry to lines and cleared only by the re
 detector stays on across a bias loss until PD. Its output gate also takes bit 0, so it can never be
 high with EN_BIAS low.
 
-With the defaults (AMP_MIN = 21, SETTLE_RUN = 48) and both flags high from the release, the count
-alone would allow READY on edge 33, but the settle run is only full on edge 52, so READY rises on
+With the defaults (AMP_MIN = 19, SETTLE_RUN = 48) and both flags high from the release, the count
+alone would allow READY on edge 31, but the settle run is only full on edge 52, so READY rises on
 edge 53, 1.06 us after the release. In the macro the flag cannot be high before the detector is
 turned on in the lines step, so READY comes later still.
 
@@ -164,7 +164,7 @@ Parameters
 ========== ======= =============================================================================
 Parameter  Default Reason
 ========== ======= =============================================================================
-AMP_MIN    21      the slowest warm wake measured, 0.483 us, plus 30%, counted from the earliest
+AMP_MIN    19      the slowest warm wake measured, 0.483 us, plus 24%, counted from the earliest
                    edge on which the amp step can begin (see below)
 SETTLE_RUN 48      the cold wake at slow_cold rings inside the detector window before it is within
                    1 mV; on the extracted core 32 edges raised READY up to 170 ns early in two of
@@ -172,8 +172,8 @@ SETTLE_RUN 48      the cold wake at slow_cold rings inside the detector window b
 ========== ======= =============================================================================
 
 AMP_MIN covers the small-signal part of a warm wake, which never leaves the detector window. We
-take the slowest warm wake measured anywhere and add 30%, which gives the earliest time after PD
-falls at which READY may rise:
+take the slowest warm wake measured anywhere and aim to add 30%, which gives the earliest time after
+PD falls at which READY may rise:
 
 ================================ ========= ===============================================================
 Case                             wake_us   Run
@@ -184,14 +184,17 @@ ss, 1.32 V, -20 C (crossing)     0.440     ``make mc``, the crossing row of the 
 ================================ ========= ===============================================================
 
 All three are macro testbench runs on the extracted amplifier core with the RTL in d_cosim.
-1.3 x 0.483 us is 0.628 us. READY cannot rise before edge 12 + AMP_MIN (the table of
-steps, with BIAS_OK already high), and the first edge can come at once after PD falls, so edge k
-comes no earlier than (k - 1) x 20 ns. We need (11 + AMP_MIN) x 20 ns of at least 0.628 us, which
-gives AMP_MIN of at least 20.4, so 21. The runs in the table were made with AMP_MIN at 19, which
-does not move them, because every warm wake there ends on the settle run. The earlier value of 119
-came from the first-cut amplifier, whose warm wake took 2.007 us at slow_cold.
+READY cannot rise before edge 12 + AMP_MIN (the table of steps, with BIAS_OK already high), and the
+first edge can come at once after PD falls, so edge k comes no earlier than (k - 1) x 20 ns. AMP_MIN
+= 19 gives 0.60 us, which was 30% over the slowest warm wake of 0.456 us when it was set. With the
+NMOS hold stack the slowest warm wake is 0.483 us, and 30% over it (0.628 us) would need AMP_MIN =
+21. That value was not kept: its gate netlist stopped the standby testbench at fast_hot with
+'timestep too small' (note on AMP_MIN and the standby time step), and every warm wake measured ends
+on the settle run, so the count does not set READY. The margin of the count is therefore 24%, not
+30%. The earlier value of 119 came from the first-cut amplifier, whose warm wake took 2.007 us at
+slow_cold.
 
-AMP_MIN must be set again from the slowest warm wake whenever the amplifier changes.
+AMP_MIN must be set again from the slowest warm wake whenever the amplifier changes, and this version leaves it short of that by the 6% above.
 
 Size and power-down current
 ---------------------------
@@ -245,8 +248,7 @@ run). The warm wakes end on the settle run rather than on AMP_MIN, so READY come
 LINE is within 1 mV, about 1.2 us after PD falls. Over the ten mismatch samples of ``make mc`` at
 slow_cold the least cold-wake margin is 531 ns, and over the 30 samples of the first_wake testbench
 at slow_cold (``signoff sim signoff/sulva.toml first_wake --corner slow_cold --samples 30``, a
-power-up with PD high and a release 1 us after the ramp) the least margin is 512 ns. Both were run
-with AMP_MIN at 19, where READY ends on the settle run as well.
+power-up with PD high and a release 1 us after the ramp) the least margin is 512 ns.
 
 Verification
 ------------

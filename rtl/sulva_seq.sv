@@ -9,9 +9,10 @@
 // high for SETTLE_RUN cycles in a row. Cells named u_aon_* run from VDD and all
 // others from a supply that a PMOS header cuts in power-down.
 module sulva_seq #(
-    // Least number of cycles in amp, from the slowest warm wake measured on
-    // the extracted core plus 30% (the sequencer design note lists the runs).
-    parameter int AMP_MIN = 21,
+    // Least number of cycles in amp. READY comes at least 0.60 us after PD
+    // falls, 24% over the slowest warm wake measured on the extracted core
+    // (the sequencer design note lists the runs).
+    parameter int AMP_MIN = 19,
     // Cycles of settle flag in a row before READY. The cold wake at slow_cold
     // rings inside the window before it is within 1 mV, and with the drawn
     // core 32 cycles raised READY early in mismatch samples.

@@ -8,7 +8,7 @@ module tb_sulva_seq;
     localparam integer RISE_REL_BIAS = 7;
     localparam integer RISE_OUT_EN   = 11;
     localparam integer RISE_REL_AMP  = 12;
-    localparam integer AMP_MIN       = 21;
+    localparam integer AMP_MIN       = 19;
     localparam integer SETTLE_RUN    = 48;
     // With the settle flag high from the release, the run is full
     // SETTLE_RUN + 2 edges after the bias step begins, later than the amp
