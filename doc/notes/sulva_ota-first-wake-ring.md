@@ -21,7 +21,7 @@ Hand runs of the first-wake deck at slow_cold with the extracted netlist edited,
 | MH2 and MH2D replaced by 1.5 kOhm resistors (a diagnostic, it cannot hold n2) | 1.70 us, margin 711 ns | 1.80 us, margin 691 ns |
 | an NMOS stack (4u/0.13u twice) beside the PMOS stack, its mid node held at VDD in power-down | 1.78 us, margin 690 ns | 1.91 us, margin 520 ns |
 
-The bias lines charged before the legs close (the lines step lengthened to 120 cycles in a copy of the RTL, sample 22) still left a ring of 1.4 us after the release, so the sequence alone does not mend it and was not changed. The note on the extracted macro had tried an NMOS stack beside MH2 once before, on the earlier layout with 8.9 dB of gain margin, where it shortened the cold wake only from 4.6 to 4.1 us.
+The bias lines charged before the legs close (the lines step lengthened to 120 cycles in a copy of the RTL, sample 22) still left a ring of 1.4 us after rel_amp, so the sequence alone does not mend it and was not changed. The note on the extracted macro had tried an NMOS stack beside MH2 once before, on the earlier layout with 8.9 dB of gain margin, where it shortened the cold wake only from 4.6 to 4.1 us.
 
 The NMOS stack with its d2 side and a PMOS tie on out_en, and no dummy, gave no early READY over the 120 seeds, first wakes of 1.50 to 2.10 us, and READY margins from 389 ns up. In the macro bench it raised the warm-wake excursion from 3.97 to 4.84 mV at slow_cold and from 3.62 to 4.84 mV at ss, 1.32 V, -20 C, because the NMOS channel charge at rel_amp adds to that of MH2, and MH2X took back only the PMOS share. A half-size NMOS dummy on n2, driven from RELB, brought it back to 3.48 and 3.28 mV in the same hand runs.
 
