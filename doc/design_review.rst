@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
      - On the first wake every held node is at 0 V, the beta multiplier can collapse when the lines are reconnected, the line slews for over 1 us, and a fixed short count raises READY early.
      - high
      - bias_ok gates the release of the bias lines, the start-up leg stays armed until the lines are charged, por_n resets the sequencer at power-up, and every wake waits the full count before READY (see S1).
-     - macro bench cold wake, ready_margin_ns (project row, at least 0 ns), once 1.4 us early at slow_cold (note on the cold wake) and met since the settle detector (C2), 506 ns least in the last clean-clone CI run; startup bench case 3
+     - macro bench cold wake, ready_margin_ns (project row, at least 0 ns), once 1.4 us early at slow_cold (note on the cold wake) and met since the settle detector (C2), 635 ns least in the last clean-clone CI run; first_wake bench, first_wake_ready_margin (project row), 512 ns least over 30 mismatch samples at slow_cold in that run; startup bench case 3
    * - R4
      - A PD runt or a random power-up state resets only some flops, and with the clock gated in the READY state nothing corrects it.
      - high

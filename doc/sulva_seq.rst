@@ -301,7 +301,7 @@ model, ``tests/model/run.tcl``, and then the runner above on both views. It prin
 ``failures = N`` line or stops, and when the runner above cannot run. The planted fault
 ``tests/faults/seq_ready_early.patch`` decodes READY from the amp code. Applied to a copy of the
 project and rebuilt with ``make build``, it gave ``failures = 186`` (102 from the bench around the
-model and 84 from the sequencer's own cases), and the clean-clone CI run of 9b595d0 caught it
+model and 84 from the sequencer's own cases), and the clean-clone CI run of db8f0f2 caught it
 through the sequencer_bench row.
 
 ``benches/seq_cosim.inc`` puts the RTL into an ngspice deck through d_cosim and Icarus. The input

@@ -231,6 +231,12 @@ proc results_table {folder benches tag kind} {
                 }
             }
         }
+        # a row over mismatch samples gives its worst sample and the range, not every sample
+        set samples [lsearch -all -regexp $other {\(\S+ sample [0-9]+\)$}]
+        if {[llength $samples] > 3 && [llength $samples] == [llength $other]} {
+            set other [list "[number $worst] ($where), [number $least] to [number $greatest]\
+                over [llength $samples] samples"]
+        }
         set cells {}
         foreach at {typical slow_cold fast_hot} {
             lappend cells [expr {[info exists corner($at)] ? $corner($at) : ""}]

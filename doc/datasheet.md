@@ -2,7 +2,7 @@
 
 # SULVA datasheet
 
-SULVA is a duty-cycled reference buffer hard macro on IHP SG13G2. It copies a 0.75 V reference tap with up to 20 kOhm of source impedance onto the ADC reference line of a column-parallel image sensor, which carries 100 pF of wiring and decoupling. Between row readouts it sleeps with its output legs open, so the line keeps its charge and the amplifier's held nodes keep their voltages, and a wake settles the line to within 1 mV in well under the 2 us that the specification allows. The amplifier is a three-stage class-AB op-amp with reverse-nested indirect compensation, biased by a beta multiplier, and a small sequencer releases the holds in order and raises READY once a window detector sees the line settled.
+SULVA is a duty-cycled reference buffer hard macro on IHP SG13G2. It copies a 0.75 V reference tap with up to 20 kOhm of source impedance onto the ADC reference line of a column-parallel image sensor, which carries 100 pF of wiring and decoupling. Between row readouts it sleeps with its output legs open, so the line keeps its charge and the amplifier's held nodes keep their voltages, and a wake from a line and held nodes set by an earlier wake settles the line to within 1 mV in well under the 2 us that the specification allows. The first wake after power-up starts from a discharged line and held nodes and takes up to 2.059 us at slow_cold over the 30 mismatch samples of run R1, which is more than 2 us. The amplifier is a three-stage class-AB op-amp with reverse-nested indirect compensation, biased by a beta multiplier, and a small sequencer releases the holds in order and raises READY once a window detector sees the line settled.
 
 ## Pins
 
@@ -12,9 +12,9 @@ SULVA is a duty-cycled reference buffer hard macro on IHP SG13G2. It copies a 0.
 | VSS | ground | VDD | ground |
 | TAP | analog input | VDD | 0.75 V reference tap, source impedance up to 20 kOhm |
 | LINE | analog output | VDD | ADC reference line, 100 pF |
-| PD | logic input | VDD | power-down, active high, asynchronous to CLK |
+| PD | logic input | VDD | power-down, active high, asynchronous to CLK, held high until VDD is within 1.08 to 1.32 V |
 | CLK | logic input | VDD | 50 MHz, free-running while awake, stopped inside the macro in power-down |
-| READY | logic output | VDD | high once LINE has settled within 1 mV after a wake, low at PD or a loss of bias; kicks do not drop it |
+| READY | logic output | VDD | high once LINE has settled within 1 mV after a wake, low at PD or a loss of bias; kicks do not drop it. On the first wake after power-up it rose at least 512 ns after LINE was valid in each of the 30 mismatch samples of run R1 at slow_cold. |
 
 There is one supply domain, so no level shifters are needed.
 
@@ -35,60 +35,64 @@ Each figure is labelled by where it comes from: extraction means the amplifier c
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Other points | Margin | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | DC open-loop gain, extracted core | at least 70 | dB | 96.23 | 100.5 | 90.01 |  | 20.01 | extraction | R1 | met |
-| Phase margin as a unity-gain follower into 100 pF, extracted core | at least 60 | deg | 72.47 | 77.57 | 64.34 |  | 4.345 | extraction | R1 | met |
-| Wake-up from PD release after 20 us of power-down to within 1 mV of final, whole macro | at most 2 | us | 0.415 | 0.451 | 0.435 |  | 1.549 | extraction | R1 | met |
-| Recovery from a discharged 2 pF kick to within 1 mV, extracted core | at most 300 | ns | 187 | 225 | 156 |  | 75 | extraction | R1 | met |
-| Input offset sigma, untrimmed | at most 3 | mV |  |  |  | 1.677 (typical, sigma of 30 samples) | 1.323 | extraction | R1 | met |
-| Power-down supply current, whole macro with its clock running | at most 1 | uA |  |  | 0.6508 |  | 0.3492 | extraction | R1 | met |
+| Phase margin as a unity-gain follower into 100 pF, extracted core | at least 60 | deg | 72.52 | 77.63 | 64.37 |  | 4.374 | extraction | R1 | met |
+| Wake-up from PD release after 20 us of power-down to within 1 mV of final, whole macro (from a line and held nodes set by an earlier wake) | at most 2 | us | 0.414 | 0.453 | 0.435 |  | 1.547 | extraction | R1 | met |
+| Recovery from a discharged 2 pF kick to within 1 mV, extracted core | at most 300 | ns | 188 | 226 | 156 |  | 74 | extraction | R1 | met |
+| Input offset sigma, untrimmed | at most 3 | mV |  |  |  | 2.902 (typical, sigma of 1000 samples) | 0.0978 | schematic | R4 | met |
+| Power-down supply current, whole macro with its clock running | at most 1 | uA |  |  | 0.6507 |  | 0.3493 | extraction | R1 | met |
 | Active power, whole macro with its sequencer as gates | at most 800 | uW | 273.5 |  |  |  | 526.5 | extraction | R1 | met |
 | Kicks after which READY is high and the line is back within 1 mV before the next one, of 10 | at least 10 | kicks | 10 |  |  |  | 0 | extraction | R1 | met |
 | Kicks after which READY is high and the line is back within 1 mV before the next one, of 10, every corner | at least 10 | kicks | 10 | 10 | 10 |  | 0 | extraction | R1 | met |
-| Beta-multiplier start-up to 95% of its final current, worse of a supply ramp and a PD release | at most 2 | us | 0.6214 | 1.103 | 0.6136 |  | 0.897 | extraction | R1 | met |
-| Real-number model against transistors on wake-up time, with parameters from the same corner's block runs | at most 15 | % | 0.9639 | 2.661 | 0 |  | 12.34 | model | R1 | met |
+| Beta-multiplier start-up to 95% of its final current, worse of a supply ramp and a PD release | at most 2 | us | 0.6205 | 1.103 | 0.6149 |  | 0.8975 | extraction | R1 | met |
+| Real-number model against transistors on wake-up time, with parameters from the same corner's block runs | at most 15 | % | 0.7246 | 3.753 | 0 |  | 11.25 | model | R1 | met |
 | Failures of the self-checking wake-sequencer bench around the model | at most 0 | failures | 0 |  |  |  | 0 | RTL | R1 | met |
 | Sequencer outputs still unknown after reset, in Icarus | at most 0 | outputs | 0 |  |  |  | 0 | RTL | R1 | met |
 | Worst setup slack of the routed sequencer at 50 MHz, slow and fast corners, 5% derate | at least 0 | ns | 18.27 |  |  |  | 18.27 | routed gates | R1 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | ns | 0.1238 |  |  |  | 0.1238 | routed gates | R1 | met |
 | Violations left by the router in the routed sequencer | at most 0 | violations | 0 |  |  |  | 0 | routed gates | R1 | met |
-| Wake-up within 1 us | at most 1 | us | 0.415 | 0.451 | 0.435 |  | 0.549 | extraction | R1 | met, stretch |
+| Wake-up within 1 us (from a line and held nodes set by an earlier wake) | at most 1 | us | 0.414 | 0.453 | 0.435 |  | 0.547 | extraction | R1 | met, stretch |
 | Line noise at 100 kHz, schematic .noise | at most 50 | nV/rtHz | 35.82 | 34.25 | 36.28 |  | 13.72 | extraction | R1 | met, stretch |
-| READY rises no earlier than LINE enters final +- 1 mV, both wakes of the macro bench | at least 0 | ns | 797 | 498 | 805 |  | 498 | extraction | R1 | met |
+| READY rises no earlier than LINE enters final +- 1 mV, both wakes of the macro bench | at least 0 | ns | 820 | 635 | 806 |  | 635 | extraction | R1 | met |
 | Least Vds - Vdsat of the amplifier devices that must stay saturated, operating point | at least 0 | mV | -58.3 | -43.73 | -77.72 |  | -77.72 | extraction | R1 | missed, pending |
 | Supply current of the sequencer's gate netlist in power-down with its clock running | at most 0.3 | uA |  |  | 0.235 |  | 0.06502 | schematic | R1 | met |
 | LINE against the 0.75 V tap 2 to 2.5 us after the warm wake of the standby bench, with the sequencer as transistors | at most 1 | mV |  |  |  |  |  |  | R1 | not measured, pending |
-| How far LINE leaves the band between its value at PD fall and its final value during the warm wake | at most 5 | mV | 2.593 | 3.971 | 4.032 |  | 0.9683 | extraction | R1 | met |
-| n1 against its operating value just before rel_amp on the warm wake, after the output legs have closed | at most 5 | mV | 0.8889 | 2.71 | 0.9201 |  | 2.29 | extraction | R1 | met |
-| Loop gain below 0 dB at every -180 degree crossing above fu, unity-gain follower into 100 pF | at least 6 | dB | 14.34 | 13.2 | 15.31 |  | 7.204 | extraction | R1 | met |
-| Doublet of the Cc1 branch over the unity-gain frequency, from AC injections at the operating point | at least 1 | fu | 2.521 | 2.425 | 2.627 |  | 1.425 | extraction | R1 | met |
-| Doublet of the Cc2 branch over the unity-gain frequency, from AC injections at the operating point | at least 1 | fu | 1.143 | 1.057 | 1.239 |  | 0.0571 | extraction | R1 | met |
-| READY rises no earlier than LINE enters final +- 1 mV on the first wake after a power-up with PD low | at least 0 | ns | 583 | 500 | 192 |  | 192 | extraction | R1 | met |
+| How far LINE leaves the band between its value at PD fall and its final value during the warm wake | at most 5 | mV | 2.09 | 3.247 | 3.895 |  | 1.105 | extraction | R1 | met |
+| n1 against its operating value just before rel_amp on the warm wake, after the output legs have closed | at most 5 | mV | 0.8606 | 2.679 | 0.9038 |  | 2.321 | extraction | R1 | met |
+| Loop gain below 0 dB at every -180 degree crossing above fu, unity-gain follower into 100 pF | at least 6 | dB | 13.99 | 12.84 | 15.12 |  | 6.844 | extraction | R1 | met |
+| Doublet of the Cc1 branch over the unity-gain frequency, from AC injections at the operating point | at least 1 | fu | 2.523 | 2.427 | 2.628 |  | 1.427 | extraction | R1 | met |
+| Doublet of the Cc2 branch over the unity-gain frequency, from AC injections at the operating point | at least 1 | fu | 1.143 | 1.057 | 1.238 |  | 0.0574 | extraction | R1 | met |
+| READY rises no earlier than LINE enters final +- 1 mV on the first wake after a 2 us power-up ramp with PD low and the tap held at 0.75 V | at least 0 | ns | 581 | 641 | 192 |  | 192 | extraction | R1 | met |
 | Upper edge of the settle detector's window, LINE against TAP | at least 10, at most 40 | mV | 26.01 | 20.59 | 33.08 |  | 6.92 | schematic | R1 | met |
 | Lower edge of the settle detector's window, LINE against TAP | at least -40, at most -10 | mV | -26.04 | -21.83 | -31.85 |  | 8.147 | schematic | R1 | met |
 | Settle detector's answer to a 5 mV overdrive, slowest edge | at most 100 | ns | 51.18 | 54.69 | 49.67 |  | 45.31 | schematic | R1 | met |
 | Supply current of the settle detector while it is on | at most 10 | uA | 5.001 | 3.351 | 7.232 |  | 2.768 | schematic | R1 | met |
-| Phase margin as a unity-gain follower into 100 pF at ff, 1.08 V, 85 C | at least 60 | deg |  |  |  | 64.39 (fast_hot vdd=1.08) | 4.391 | extraction | R1 | met |
+| Peak-to-peak swing of LINE 3 to 4 us after the first PD release from power-up, every mismatch sample | at most 1 | mV |  |  |  | 0.002 (slow_cold sample 22), 0.0001 to 0.002 over 30 samples | 0.998 | extraction | R1 | met |
+| READY rises no earlier than LINE enters final +- 1 mV on the first wake from power-up, every mismatch sample | at least 0 | ns |  |  |  | 512 (slow_cold sample 22), 512 to 827 over 30 samples | 512 | extraction | R1 | met |
+| Phase margin as a unity-gain follower into 100 pF at ff, 1.08 V, 85 C | at least 60 | deg |  |  |  | 64.33 (fast_hot vdd=1.08) | 4.332 | extraction | R1 | met |
 | DC open-loop gain at ff, 1.08 V, 85 C | at least 70 | dB |  |  |  | 74.35 (fast_hot vdd=1.08) | 4.345 | extraction | R1 | met |
 | DC open-loop gain at ss, 1.08 V, 85 C | at least 70 | dB |  |  |  | 77.18 (slow_cold temp=85) | 7.185 | extraction | R1 | met |
-| Warm wake to within 1 mV at ss, 1.32 V, -20 C | at most 2 | us |  |  |  | 0.44 (slow_cold vdd=1.32) | 1.56 | extraction | R1 | met |
-| READY no earlier than LINE within 1 mV, both wakes, at ss, 1.32 V, -20 C | at least 0 | ns |  |  |  | 768 (slow_cold vdd=1.32) | 768 | extraction | R1 | met |
-| Bias start-up at ss, 1.32 V, -20 C | at most 2 | us |  |  |  | 0.9218 (slow_cold vdd=1.32) | 1.078 | extraction | R1 | met |
-| READY no earlier than LINE within 1 mV after 1 ms of power-down, real-number model | at least 0 | ns |  |  | 871 |  | 871 | model | R1 | met |
+| Warm wake to within 1 mV at ss, 1.32 V, -20 C (from a line and held nodes set by an earlier wake) | at most 2 | us |  |  |  | 0.44 (slow_cold vdd=1.32) | 1.56 | extraction | R1 | met |
+| READY no earlier than LINE within 1 mV, both wakes, at ss, 1.32 V, -20 C | at least 0 | ns |  |  |  | 824 (slow_cold vdd=1.32) | 824 | extraction | R1 | met |
+| Bias start-up at ss, 1.32 V, -20 C | at most 2 | us |  |  |  | 0.9216 (slow_cold vdd=1.32) | 1.078 | extraction | R1 | met |
+| READY no earlier than LINE within 1 mV after 1 ms of power-down, real-number model | at least 0 | ns |  |  | 873 |  | 873 | model | R1 | met |
+
+The offset row comes from run R4, 1000 mismatch samples on the schematic, the specification's condition, and at 2.902 mV it sits close to the 3 mV limit. Run R1 judged the row over its 30 samples on the extracted core at 2.346 mV.
 
 ### Drawn amplifier core
 
-The drawn core is judged on its own (run R2). DRC: pass: no violation. LVS: pass: 63 devices and 13 ports match. Extraction: pass: 1601 fF and 0 resistors of wiring in build/signoff/sulva_ota/netlists/sulva_ota.spice. Area: 22925 um2.
+The drawn core is judged on its own (run R2). DRC: pass: no violation. LVS: pass: 67 devices and 13 ports match. Extraction: pass: 1635 fF and 0 resistors of wiring in build/signoff/sulva_ota/netlists/sulva_ota.spice. Area: 22925 um2.
 
 | Row | Limit | Unit | typical | slow_cold | fast_hot | Other points | Margin | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | DC loop gain as a unity-gain follower into 100 pF with the extracted core, 10 dB over the specification's limit | at least 80 | dB | 96.23 | 100.5 | 90.01 |  | 10.01 | extraction | R2 | met |
-| Phase margin of the same follower with the extracted core | at least 60 | deg | 72.47 | 77.57 | 64.34 |  | 4.345 | extraction | R2 | met |
-| Gain margin of the same follower with the extracted core, at every -180 degree crossing above fu | at least 6 | dB | 14.34 | 13.2 | 15.31 |  | 7.204 | extraction | R2 | met |
-| Phase margin at ff, 1.08 V, 85 C with the extracted core | at least 60 | deg |  |  |  | 64.39 (fast_hot vdd=1.08) | 4.391 | extraction | R2 | met |
+| Phase margin of the same follower with the extracted core | at least 60 | deg | 72.52 | 77.63 | 64.37 |  | 4.374 | extraction | R2 | met |
+| Gain margin of the same follower with the extracted core, at every -180 degree crossing above fu | at least 6 | dB | 13.99 | 12.84 | 15.12 |  | 6.844 | extraction | R2 | met |
+| Phase margin at ff, 1.08 V, 85 C with the extracted core | at least 60 | deg |  |  |  | 64.33 (fast_hot vdd=1.08) | 4.332 | extraction | R2 | met |
 | DC loop gain at ff, 1.08 V, 85 C with the extracted core | at least 70 | dB |  |  |  | 74.35 (fast_hot vdd=1.08) | 4.345 | extraction | R2 | met |
 
 ## Waveforms
 
-These plots come from run R3 at the typical corner, from the data that the macro, loop and offset benches write into their run folders.
+These plots come from run R3 at the typical corner, from the data that the macro and loop benches write into their run folders, and the offset plot from run R4.
 
 ![Warm wake of LINE and READY](datasheet_wake.png)
 
@@ -112,8 +116,9 @@ These plots come from run R3 at the typical corner, from the data that the macro
 
 | Run | Contents | Commit | Command |
 |---|---|---|---|
-| R1 | results of the macro | 9b595d0 | signoff run signoff/sulva.toml |
-| R2 | drawn core | 9b595d0 | signoff run signoff/sulva_ota.toml |
-| R3 | waveforms | 9b595d0 | signoff run signoff/sulva.toml |
+| R1 | results of the macro | db8f0f2 | signoff run signoff/sulva.toml |
+| R2 | drawn core | db8f0f2 | signoff run signoff/sulva_ota.toml |
+| R3 | waveforms | db8f0f2 | signoff run signoff/sulva.toml |
+| R4 | offset on the schematic | db8f0f2 | signoff sim signoff/sulva.toml offset --corner typical --samples 1000 --schematic |
 
 The pictures of the layout and the schematics are made from the sources of the commit that holds this file.
