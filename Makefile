@@ -128,12 +128,12 @@ datasheet: $(VENV_STAMP) $(SCHEMATIC_PNG)
 # untrimmed offset on the schematic, the specification's condition for that row, over more samples
 # than the row's 30, because its limit is close
 OFFSET_SAMPLES := 1000
+OFFSET_SIM := signoff sim $(CONFIG) offset --corner typical --samples $(OFFSET_SAMPLES) --schematic
 
 offset_schematic: build
 	mkdir -p $(dir $(OFFSET_RUN))
-	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty)" \
-		"signoff sim $(CONFIG) offset --corner typical --samples $(OFFSET_SAMPLES) --schematic" > $(OFFSET_RUN).made_by.txt
-	signoff sim $(CONFIG) offset --corner typical --samples $(OFFSET_SAMPLES) --schematic --out $(OFFSET_RUN)
+	printf 'commit %s\ncommand %s\n' "$$(git describe --always --dirty)" "$(OFFSET_SIM)" > $(OFFSET_RUN).made_by.txt
+	$(OFFSET_SIM) --out $(OFFSET_RUN)
 
 # own measure of LU.b and the wide-metal spacing: its tests, then the drawn core
 rules: $(OTA_GDS)

@@ -105,6 +105,16 @@ proc least_value {values name folder} {
     return $least
 }
 
+# sample count and sigma of a row judged as the sigma over mismatch samples
+proc sigma_point {values name folder} {
+    if {![dict exists $values $name]} { fail "$folder: no value of the row $name" }
+    lassign [lindex [dict get $values $name] 0] where value
+    if {![regexp {sigma of ([0-9]+) samples} $where -> samples]} {
+        fail "$folder: no sample count in $where"
+    }
+    return [list $samples $value]
+}
+
 # the one row of a run of a single bench
 proc only_row {rows folder} {
     if {[llength $rows] != 1} { fail "$folder: [llength $rows] table rows, one expected" }
@@ -183,14 +193,9 @@ proc source_of {folder bench} {
 }
 
 proc results_table {folder benches tag kind} {
-    global offset offset_row warm_rows
+    global offset offset_row offset_values offset_cells warm_rows
     set rows [table_rows $folder/spec/table.md]
     set values [values_of $folder/spec/values.csv]
-    if {$kind eq "macro"} {
-        set offset_values [values_of $offset/spec/values.csv]
-        set offset_cells [only_row [table_rows $offset/spec/table.md] $offset]
-        if {![dict exists $offset_values $offset_row]} { fail "$offset: no value of $offset_row" }
-    }
     set names [dict keys $benches]
     if {[llength $names] != [llength $rows]} {
         fail "$folder: [llength $rows] table rows against [llength $names] rows in the configuration"
@@ -273,6 +278,13 @@ lassign [made_by $waves] waves_commit waves_command
 lassign [made_by $offset] offset_commit offset_command
 set benches [benches_of {signoff/sulva.limits.toml signoff/sulva.toml}]
 set drawn_benches [benches_of {signoff/sulva_ota.toml}]
+# the offset run: one row, on the schematic, as the text of the datasheet states
+set offset_values [values_of $offset/spec/values.csv]
+set offset_cells [only_row [table_rows $offset/spec/table.md] $offset]
+lassign [sigma_point $offset_values $offset_row $offset] offset_samples offset_sigma
+if {[source_of $offset [dict get $benches $offset_row]] ne "schematic"} {
+    fail "$offset: the offset run is not on the schematic"
+}
 set run_report [json::json2dict [slurp $run/report.json]]
 set drawn_report [json::json2dict [slurp $drawn/report.json]]
 foreach report [list $run_report $drawn_report] {
@@ -366,14 +378,12 @@ append md "of the row against its limit, in the row's unit. Stretch rows gate no
 append md "stand in the project's pending list with their reasons. The run column refers to the table under Runs. "
 append md "Run R1 ended with the verdict SIGNOFF [dict get $run_report verdict], and run R2 with SIGNOFF [dict get $drawn_report verdict].\n\n"
 append md [results_table $run $benches R1 macro]
-set offset_point [lindex [dict get [values_of $offset/spec/values.csv] $offset_row] 0]
-if {![regexp {sigma of ([0-9]+) samples} [lindex $offset_point 0] -> offset_samples]} {
-    fail "$offset: no sample count in [lindex $offset_point 0]"
-}
-set offset_extracted [least_value $run_values $offset_row $run]
+lassign [sigma_point $run_values $offset_row $run] run_offset_samples run_offset_sigma
+set run_offset_source [source_of $run [dict get $benches $offset_row]]
+set run_offset_source [dict get {extraction "the extracted core" schematic "the schematic"} $run_offset_source]
 append md "\nThe offset row comes from run R4, $offset_samples mismatch samples on the schematic, the "
-append md "specification's condition, and at [number [lindex $offset_point 1]] mV it sits close to the 3 mV limit. "
-append md "Run R1 judged the row over its 30 samples on the extracted core at [number $offset_extracted] mV.\n"
+append md "specification's condition, and at [number $offset_sigma] mV it sits close to the 3 mV limit. "
+append md "Run R1 judged the row over its $run_offset_samples samples on $run_offset_source at [number $run_offset_sigma] mV.\n"
 append md "\n### Drawn amplifier core\n\n"
 append md "The drawn core is judged on its own (run R2). DRC: [check_text $drawn_report drc]. "
 append md "LVS: [check_text $drawn_report lvs]. Extraction: [check_text $drawn_report pex]. "
